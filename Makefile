@@ -9,7 +9,11 @@ PYTHON  ?= python3
 
 all: build
 
-build: cosim
+build: cosim benches/rest_pixel.spice
+
+# the rest of the array in the benches, a flat copy of the pixel
+benches/rest_pixel.spice: tools/rest_pixel.py $(wildcard cells/*.spice)
+	$(PYTHON) tools/rest_pixel.py
 
 # ONE BENCH AT ONE CORNER
 # step and threshold list every event after the figures

@@ -1,14 +1,13 @@
 Shrelo bright pixel: a pixel at three times the column mean still sees a 20 % step
-.include benches/photodiode.spice
-.include benches/bias.spice
-.include cells/pixel.spice
-.include cells/array.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/array_rest.spice
+.include cells/column_pixels.spice
 .param mean=1
 
 vdd vdd 0 {vdd}
-xbias ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
-xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 array
+xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
++ npix={npix}
+xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 vg vga vbpr vbsf vbdiff vbon vboff avg
++ vdd 0 column_pixels
 
 * LIGHT
 * Pixel 0 at three times the mean and the others at a third of it make a column mean of {mean} nA.
@@ -21,6 +20,7 @@ xpd0 pd0 l0 0 photodiode
 xpd1 pd1 l1 0 photodiode
 xpd2 pd2 l2 0 photodiode
 xpd3 pd3 l3 0 photodiode
+vlrest lrest 0 {mean}
 
 * BENCH RESET
 * released at 20 us through a kit inverter

@@ -1,14 +1,13 @@
 Shrelo light: ON and OFF thresholds at 10 pA, 100 pA, 1 nA and 10 nA, bias cell adapted at each
-.include benches/photodiode.spice
-.include benches/bias.spice
-.include cells/pixel.spice
-.include cells/array.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/array_rest.spice
+.include cells/column_pixels.spice
 .param level=1
 
 vdd vdd 0 {vdd}
-xbias ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
-xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 array
+xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
++ npix={npix}
+xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 vg vga vbpr vbsf vbdiff vbon vboff avg
++ vdd 0 column_pixels
 
 * LIGHT
 * Pixels 0 and 2 ramp up 25 % over 2.5 ms while 1 and 3 ramp down, then the reverse from there; the
@@ -22,6 +21,7 @@ xpd0 pd0 l0 0 photodiode
 xpd1 pd1 l1 0 photodiode
 xpd2 pd2 l2 0 photodiode
 xpd3 pd3 l3 0 photodiode
+vlrest lrest 0 {level}
 bdark dark 0 v=1e-12*pow(2, (temper - 70)/7)
 
 * DARK PHOTODIODE

@@ -1,12 +1,8 @@
 Shrelo loops: loop gain of the clamp, differencing and bias loops, broken with a probe
-.include benches/photodiode.spice
-.include benches/bias.spice
-.include cells/pixel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/array_rest.spice
 .param light=1 prv=0 pri=0 dfv=0 dfi=0 bsv=0 bsi=0
 
 vdd vdd 0 {vdd}
-xbias ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
 
 * PROBED PIXEL
 * Each probe is a series source (voltage injection) with a current source into its load side,
@@ -30,16 +26,17 @@ xp1 pd1 on1 off1 rstb vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 pixel
 xp2 pd2 on2 off2 rstb vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 pixel
 xp3 pd3 on3 off3 rstb vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 pixel
 xb avg vga vgadrive vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
++ npix={npix}
 vprobe_bs vga vgadrive dc 0 ac {bsv}
 iprobe_bs 0 vga dc 0 ac {bsi}
-cwavg avg 0 40f
-cwvga vga 0 40f
-cwvg vg 0 40f
-cwbpr vbpr 0 40f
-cwbsf vbsf 0 40f
-cwbdiff vbdiff 0 40f
-cwbon vbon 0 40f
-cwboff vboff 0 40f
+cwavg avg 0 32f
+cwvga vga 0 32f
+cwvg vg 0 32f
+cwbpr vbpr 0 32f
+cwbsf vbsf 0 32f
+cwbdiff vbdiff 0 32f
+cwbon vbon 0 32f
+cwboff vboff 0 32f
 
 * LIGHT AND RESET
 * every pixel at one level; the probed pixel's reset switch is open, the others are held in reset
@@ -48,6 +45,7 @@ xpd0 pd l 0 photodiode
 xpd1 pd1 l 0 photodiode
 xpd2 pd2 l 0 photodiode
 xpd3 pd3 l 0 photodiode
+vlrest lrest l 0
 vrsta rsta 0 {vdd}
 xrd vdd 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
 

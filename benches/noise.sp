@@ -1,16 +1,16 @@
 Shrelo noise: live and reset-sampled noise at vdiff against the trip voltage, estimated from .noise
-.include benches/photodiode.spice
-.include benches/bias.spice
-.include cells/pixel.spice
-.include cells/array.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/array_rest.spice
+.include cells/column_pixels.spice
 .param level=1
 
 vdd vdd 0 {vdd}
-xbias ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
+xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
++ npix={npix}
 * pixel 0 has its reset switch open (rst high); the others are held in reset
-xa pd0 pd1 pd2 pd3 vdd rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 array
+xa pd0 pd1 pd2 pd3 vdd rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 vg vga vbpr vbsf vbdiff vbon vboff avg
++ vdd 0 column_pixels
 vl l 0 dc {level} ac 1
+vlrest lrest 0 {level}
 xpd0 pd0 l 0 photodiode
 xpd1 pd1 l 0 photodiode
 xpd2 pd2 l 0 photodiode

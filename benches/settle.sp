@@ -1,20 +1,20 @@
 Shrelo bias cell settling: supply ramp, vga from the top rail, light steps 1 nA to 100 pA and back
-.include benches/photodiode.spice
-.include benches/bias.spice
-.include cells/pixel.spice
-.include cells/array.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/array_rest.spice
+.include cells/column_pixels.spice
 .param vgastart=0 ramp=1 light=1 steps=0
 
 * SUPPLY
 * with ramp=1 the supply rises in 20 us with every node at zero; otherwise it is steady
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 20u {vdd})
-xbias ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
-xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 array
+xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
++ npix={npix}
+xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 vg vga vbpr vbsf vbdiff vbon vboff avg
++ vdd 0 column_pixels
 
 * LIGHT
 * every pixel at one level, turned on with the supply; with steps=1, down tenfold at 0.1 ms and back at 3.1 ms
 vl l 0 pwl(0 {light*(1-ramp)} 20u {light} 100u {light} 101u {light/(1+9*steps)} 3100u {light/(1+9*steps)} 3101u {light})
+vlrest lrest l 0
 xpd0 pd0 l 0 photodiode
 xpd1 pd1 l 0 photodiode
 xpd2 pd2 l 0 photodiode
@@ -23,17 +23,17 @@ xpd3 pd3 l 0 photodiode
 * RESET HELD
 xrd vdd 0 0 vdd vdd rb sky130_fd_sc_hd__inv_2
 
-.ic v(xa.vga)={vgastart}
+.ic v(vga)={vgastart}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xa.vga) v(vdd)
+save v(vga) v(vdd)
 
 * supply ramp from zero, vga from the bottom rail, light steady at 1 nA
 tran 1u 3m uic
-let vga = v(xa.vga)
+let vga = v(vga)
 wrdata settle_ramp.dat vga
 
 let vgafinal = vga[length(vga) - 1]
@@ -46,7 +46,7 @@ alterparam ramp=0
 alterparam vgastart=$vddend
 reset
 tran 1u 3m uic
-let vga = v(xa.vga)
+let vga = v(vga)
 wrdata settle_rail.dat vga
 
 * light steps from 1 nA, with vga held at its settled value until the start
@@ -54,7 +54,7 @@ alterparam steps=1
 alterparam vgastart=$vgaend
 reset
 tran 1u 6.1m
-let vga = v(xa.vga)
+let vga = v(vga)
 wrdata settle_light.dat vga
 .endc
 .end

@@ -7,6 +7,7 @@ vl0 l0 0 pwl(0 {base} 20u {base} 20.05u {1.2*base} 100u {1.2*base} 100.05u {0.96
 + 180u {0.96*base} 180.05u {1.152*base})
 vl1 l1 0 pwl(0 {base} 20u {base} 20.05u {0.8*base} 100u {0.8*base} 100.05u {0.96*base}
 + 180u {0.96*base} 180.05u {0.768*base})
+vlrest lrest 0 {base}
 vl2 l2 0 pwl(0 {base} 60u {base} 60.05u {1.2*base} 140u {1.2*base} 140.05u {0.96*base}
 + 180u {0.96*base} 180.05u {1.152*base})
 vl3 l3 0 pwl(0 {base} 60u {base} 60.05u {0.8*base} 140u {0.8*base} 140.05u {0.96*base}

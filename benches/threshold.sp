@@ -9,6 +9,7 @@ vl0 l0 0 pwl(0 1 2u 1 202u 1.2 212u 1.2 412u 0.96)
 vl1 l1 0 pwl(0 1 2u 1 202u 0.8 212u 0.8 412u 1.04)
 vl2 l2 0 pwl(0 1 2u 1 202u 1.2 212u 1.2 412u 0.96)
 vl3 l3 0 pwl(0 1 2u 1 202u 0.8 212u 0.8 412u 1.04)
+vlrest lrest 0 1
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 .subckt biascell avg vga vgadrive vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd vss
++ params: npix=64
 
 * V_G REFERENCE
 * V_G is set so that a pixel at 0.6 nA sits at V_ph = vdd - V_GS(lvt at ibg), at every corner; the
@@ -43,9 +44,10 @@ xroff iboff vboff sky130_fd_pr__res_generic_po w=0.33 l=1.65
 xmb1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AVERAGE PHOTOCURRENT
-* W/L 2/8 diode sinks the avg line, the sum of the four quarter copies; long for matching at 10 pA
-xmavg avg avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* equal mirror: the replica photodiode current is the column mean
+* The avg line carries a quarter copy from each of the npix pixels of the array, so npix/4 diode
+* units against one mirror unit give the replica the array mean.
+* W/L 2/8 units, long for matching at 10 pA
+xmavg avg avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m={npix/4} ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrep pdr avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLICA PHOTORECEPTOR

@@ -2,11 +2,25 @@
 + ev_valid ev_sign ev_addr0 ev_addr1 pix_rst0 pix_rst1 pix_rst2 pix_rst3
 + rstb0 rstb1 rstb2 rstb3 vdd vss
 
+* INPUT CELLS
+* the readout's own input gates, so the pixels and the bench drivers see a logic load
+xbclk clk vss vss vdd vdd clkb sky130_fd_sc_hd__buf_1
+xbrst rst_n vss vss vdd vdd rst_nb sky130_fd_sc_hd__buf_1
+xbready ev_ready vss vss vdd vdd ev_readyb sky130_fd_sc_hd__buf_1
+xbon0 on0 vss vss vdd vdd on0b sky130_fd_sc_hd__buf_1
+xbon1 on1 vss vss vdd vdd on1b sky130_fd_sc_hd__buf_1
+xbon2 on2 vss vss vdd vdd on2b sky130_fd_sc_hd__buf_1
+xbon3 on3 vss vss vdd vdd on3b sky130_fd_sc_hd__buf_1
+xboff0 off0 vss vss vdd vdd off0b sky130_fd_sc_hd__buf_1
+xboff1 off1 vss vss vdd vdd off1b sky130_fd_sc_hd__buf_1
+xboff2 off2 vss vss vdd vdd off2b sky130_fd_sc_hd__buf_1
+xboff3 off3 vss vss vdd vdd off3b sky130_fd_sc_hd__buf_1
+
 * INPUT BRIDGES
 * thresholds follow the column supply parameter, so they sit near mid-rail at every corner
-abridge_in [%vd(clk vss) %vd(rst_n vss) %vd(ev_ready vss)
-+ %vd(on0 vss) %vd(on1 vss) %vd(on2 vss) %vd(on3 vss)
-+ %vd(off0 vss) %vd(off1 vss) %vd(off2 vss) %vd(off3 vss)]
+abridge_in [%vd(clkb vss) %vd(rst_nb vss) %vd(ev_readyb vss)
++ %vd(on0b vss) %vd(on1b vss) %vd(on2b vss) %vd(on3b vss)
++ %vd(off0b vss) %vd(off1b vss) %vd(off2b vss) %vd(off3b vss)]
 + [dclk drst_n dready don0 don1 don2 don3 doff0 doff1 doff2 doff3] readout_adc
 .model readout_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd}
 + rise_delay=5p fall_delay=5p)

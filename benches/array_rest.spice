@@ -1,0 +1,24 @@
+* REST OF THE ARRAY
+* The bias cell serves npix pixels. The deck simulates four of them one by one and its own bias cell;
+* the other npix - 4 are one pixel whose devices are all multiplied by npix - 4, held in reset, with a
+* bench photodiode of the same m on the light node lrest (one nA a volt), which the deck drives.
+.include benches/photodiode.spice
+.include benches/bias.spice
+.include benches/rest_pixel.spice
+.include cells/pixel.spice
+.param npix=64
+
+xbb ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
+xrest pdrest onrest offrest 0 vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 rest_pixel count={npix-4}
+xpdrest pdrest lrest 0 photodiode m={npix-4}
+
+* ESTIMATED ARRAY LINE LOADS
+* plain capacitors: the bias and avg lines of the array past the other pixels, about 8 fF a pixel
+cwavgr avg 0 {8e-15*(npix-4)}
+cwvgar vga 0 {8e-15*(npix-4)}
+cwvgr vg 0 {8e-15*(npix-4)}
+cwbprr vbpr 0 {8e-15*(npix-4)}
+cwbsfr vbsf 0 {8e-15*(npix-4)}
+cwbdiffr vbdiff 0 {8e-15*(npix-4)}
+cwbonr vbon 0 {8e-15*(npix-4)}
+cwboffr vboff 0 {8e-15*(npix-4)}

@@ -1,19 +1,0 @@
-.subckt array pd0 pd1 pd2 pd3 rst0 rst1 rst2 rst3 on0 on1 on2 on3 off0 off1 off2 off3
-+ ib1 ibpr ibsf ibdiff ibon iboff ibg vdd vss
-xp0 pd0 on0 off0 rst0 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
-xp1 pd1 on1 off1 rst1 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
-xp2 pd2 on2 off2 rst2 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
-xp3 pd3 on3 off3 rst3 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
-xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd vss biascell
-
-* ESTIMATED COLUMN-LINE LOADS
-* plain capacitors: four 40 um pixels and the run to the bias cell, about 0.2 fF/um
-cwavg avg vss 40f
-cwvga vga vss 40f
-cwvg vg vss 40f
-cwbpr vbpr vss 40f
-cwbsf vbsf vss 40f
-cwbdiff vbdiff vss 40f
-cwbon vbon vss 40f
-cwboff vboff vss 40f
-.ends
