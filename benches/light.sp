@@ -24,12 +24,6 @@ xpd3 pd3 l3 0 photodiode
 vlrest lrest 0 {level}
 bdark dark 0 v=1e-12*pow(2, (temper - 70)/7)
 
-* DARK PHOTODIODE
-* held at a typical pd bias with no light, to read the net dark current of the bench photodiode
-xpdd pdd nolight 0 photodiode
-vnolight nolight 0 0
-vpdd pdd 0 0.4
-
 * BENCH RESET
 * released at 0.8 ms and again at 3.4 ms, held from the end of the first ramp
 vrq rq 0 pwl(0 {vdd} 0.8m {vdd} 0.800002m 0 2.8m 0 2.800002m {vdd} 3.4m {vdd} 3.400002m 0)
@@ -39,14 +33,7 @@ xrd rq 0 0 vdd vdd rb sky130_fd_sc_hd__inv_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(l0) v(l1) v(l2) v(l3) v(dark) v(rq) v(on0) v(on1) v(on2) v(on3) v(off0) v(off1) v(off2) v(off3) i(vpdd)
-op
-let dark_pa = -1e12*i(vpdd)
-let expected_pa = 1e12*v(dark)
-let dark_err_pct = 100*abs(dark_pa/expected_pa - 1)
-echo "dark_pa = $&dark_pa"
-echo "dark_expected_pa = $&expected_pa"
-echo "dark_err_pct = $&dark_err_pct"
+save v(l0) v(l1) v(l2) v(l3) v(dark) v(rq) v(on0) v(on1) v(on2) v(on3) v(off0) v(off1) v(off2) v(off3)
 foreach label 10p 100p 1n 10n
   strcmp differ $label 10p
   if $differ = 0

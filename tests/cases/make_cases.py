@@ -203,6 +203,18 @@ def damped(final, amplitude, half_period, ratio):
     return lambda t: final + amplitude * math.exp(-t / tau) * math.cos(omega * t)
 
 
+# CROSSTALK RUNS
+
+def crosstalk_trace(path, tstop, edges):
+    """Comparator trace of (ms, pixel, sign) rising edges, each output falling 0.1 ms later."""
+    outputs = {f"{kind}{pixel}": Digital() for pixel in range(4) for kind in ("on", "off")}
+    for when, pixel, sign in sorted(edges):
+        name = f"{'on' if sign == 'ON' else 'off'}{pixel}"
+        outputs[name].set(when * 1e-3, True).set(when * 1e-3 + 0.1e-3, False)
+    order = [f"{kind}{pixel}" for kind in ("on", "off") for pixel in range(4)]
+    write(path, tstop, {name: outputs[name] for name in order})
+
+
 # CASES
 
 def main(folder):
@@ -295,6 +307,25 @@ def main(folder):
                  10e-6)
     settle_trace(folder / "settle_near.dat", 2e-3, [(0.0, exponential(0.0, 0.9, 0.29e-3))],
                  10e-6)
+
+    stepped = [(0.9, 0, "ON"), (3.1, 0, "OFF")]
+    crosstalk_trace(folder / "crosstalk_quiet.dat", 4.8e-3,
+                    stepped + [(0.2, 1, "OFF"), (2.7, 2, "ON")])
+    crosstalk_trace(folder / "crosstalk_false.dat", 4.8e-3,
+                    stepped + [(1.0, 2, "ON"), (2.7, 1, "ON"), (3.0, 3, "OFF"), (4.5, 3, "ON")])
+    crosstalk_trace(folder / "crosstalk_no_off.dat", 4.8e-3, stepped[:1] + [(3.1, 0, "ON")])
+
+    scene = {
+        "1n": {2: [("ON", 5.0), ("OFF", 4.0)], 0: [("ON", 6.0), ("OFF", 4.4)],
+               1: [("ON", 4.5), ("OFF", 3.0)]},
+        "10n": {2: [("ON", 4.0), ("OFF", 5.0)], 0: [("ON", 4.4), ("OFF", 5.5)],
+                1: [("ON", 3.8), ("OFF", 5.4)]},
+        "10n_missed": {2: [("ON", 4.0), ("OFF", 5.0)], 0: [("ON", 4.4), ("OFF", 5.5)],
+                       1: [("ON", 3.8)]},
+        "no_reference": {2: [("ON", 5.0)], 0: [("OFF", 5.5)], 1: [("OFF", 5.4)]},
+    }
+    for label, pixels in scene.items():
+        threshold_comparators(folder / f"scene_{label}.dat", 120 * US, 1e-9, pixels)
 
 
 if __name__ == "__main__":
