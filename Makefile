@@ -5,7 +5,7 @@ CONFIG  := signoff/shrelo.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all build step step10n threshold bench test check pixel model pnr clean
+.PHONY: all build step step10n threshold bench test check crossed array-size pixel model pnr clean
 
 all: build
 
@@ -41,6 +41,23 @@ check: test
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# RECORDS OUTSIDE CI
+# crossed corners: the short benches of every block at the crossings of process, supply,
+# temperature and passives that the locked corners leave out
+CROSSED_CORNERS := ff_low_cold,ff_low_hot,ss_high_cold,sf,fs,ss_low_passives,ff_high_passives
+CROSSED_BENCHES := headroom loops settle crosstalk scene powerup light
+
+crossed: build
+	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 \
+	    --out build/signoff/crossed
+
+# smallest array per bias cell: the crosstalk bench with fewer pixels
+ARRAY_SIZES := 12,16,20,24,32
+
+array-size: build
+	$(SIGNOFF) sim signoff/shrelo.toml crosstalk --corner tt,slow,slow_hot,fast --at npix=$(ARRAY_SIZES) -j 4 \
+	    --out build/signoff/array-size
 
 # NOT BUILT YET
 pixel model pnr:

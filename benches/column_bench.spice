@@ -7,19 +7,21 @@
 .include cells/column.spice
 
 vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
 xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
 + npix={npix}
 xcol pd0 pd1 pd2 pd3 clk rst_n ready ev_valid ev_sign ev_addr0 ev_addr1
-+ pix_rst0 pix_rst1 pix_rst2 pix_rst3 vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 column
++ pix_rst0 pix_rst1 pix_rst2 pix_rst3 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vddd 0 column
 
 * CLOCK, RESET AND READY
-* pulses with 0.5 ns edges through kit buffers, as the chip's own drivers would give them
+* pulses with 0.5 ns edges through kit buffers on the logic supply, as the chip's own drivers would
+* give them
 vclk clksrc 0 pulse(0 {vdd} 1u 0.5n 0.5n 9.5n 20n)
 vrst rstsrc 0 pwl(0 0 2u 0 2.002u {vdd})
 vready readysrc 0 {vdd}
-xdclk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-xdrst rstsrc 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-xdready readysrc 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+xdclk clksrc 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+xdrst rstsrc 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
+xdready readysrc 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
 
 xpd0 pd0 l0 0 photodiode
 xpd1 pd1 l1 0 photodiode

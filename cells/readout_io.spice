@@ -1,20 +1,21 @@
 .subckt readout_io clk rst_n ev_ready on0 on1 on2 on3 off0 off1 off2 off3
 + ev_valid ev_sign ev_addr0 ev_addr1 pix_rst0 pix_rst1 pix_rst2 pix_rst3
-+ rstb0 rstb1 rstb2 rstb3 vdd vss
++ rstb0 rstb1 rstb2 rstb3 vdd vddd vss
 
 * INPUT CELLS
-* the readout's own input gates, so the pixels and the bench drivers see a logic load
-xbclk clk vss vss vdd vdd clkb sky130_fd_sc_hd__buf_1
-xbrst rst_n vss vss vdd vdd rst_nb sky130_fd_sc_hd__buf_1
-xbready ev_ready vss vss vdd vdd ev_readyb sky130_fd_sc_hd__buf_1
-xbon0 on0 vss vss vdd vdd on0b sky130_fd_sc_hd__buf_1
-xbon1 on1 vss vss vdd vdd on1b sky130_fd_sc_hd__buf_1
-xbon2 on2 vss vss vdd vdd on2b sky130_fd_sc_hd__buf_1
-xbon3 on3 vss vss vdd vdd on3b sky130_fd_sc_hd__buf_1
-xboff0 off0 vss vss vdd vdd off0b sky130_fd_sc_hd__buf_1
-xboff1 off1 vss vss vdd vdd off1b sky130_fd_sc_hd__buf_1
-xboff2 off2 vss vss vdd vdd off2b sky130_fd_sc_hd__buf_1
-xboff3 off3 vss vss vdd vdd off3b sky130_fd_sc_hd__buf_1
+* the readout's own input gates on the logic supply vddd, so the pixels and the bench drivers see a
+* logic load and the array's supply current holds no clock power
+xbclk clk vss vss vddd vddd clkb sky130_fd_sc_hd__buf_1
+xbrst rst_n vss vss vddd vddd rst_nb sky130_fd_sc_hd__buf_1
+xbready ev_ready vss vss vddd vddd ev_readyb sky130_fd_sc_hd__buf_1
+xbon0 on0 vss vss vddd vddd on0b sky130_fd_sc_hd__buf_1
+xbon1 on1 vss vss vddd vddd on1b sky130_fd_sc_hd__buf_1
+xbon2 on2 vss vss vddd vddd on2b sky130_fd_sc_hd__buf_1
+xbon3 on3 vss vss vddd vddd on3b sky130_fd_sc_hd__buf_1
+xboff0 off0 vss vss vddd vddd off0b sky130_fd_sc_hd__buf_1
+xboff1 off1 vss vss vddd vddd off1b sky130_fd_sc_hd__buf_1
+xboff2 off2 vss vss vddd vddd off2b sky130_fd_sc_hd__buf_1
+xboff3 off3 vss vss vddd vddd off3b sky130_fd_sc_hd__buf_1
 
 * INPUT BRIDGES
 * thresholds follow the column supply parameter, so they sit near mid-rail at every corner

@@ -104,3 +104,15 @@ event (bright bench, bright.missed = 1 at tt). At a 1 nA mean the same pixel wor
 
 Both were taken out. The fix that remains is a clamp output device that sources on demand with a
 small standing current, which needs a second gain stage and its own compensation.
+
+## A pixel instance with m did not multiply
+
+The rest of the 64-pixel array was first one pixel instance with m = 60. ngspice 45 stopped with
+"Mismatch: 0 formal but 1 actual params" on every block instance inside the pixel, and a block
+instance with m whose subcircuit holds kit devices ran but carried the current of one copy (a
+scratch deck of one nfet_01v8 in a subcircuit gave 18.8 uA with m = 60 and without it). The kit's
+devices are subcircuits themselves, and the multiplier is not passed down through them. The rest of
+the array is now benches/rest_pixel.spice, a flat copy of the pixel with every device's m multiplied
+by a count, written by tools/rest_pixel.py from cells/ and checked against them by a test. A scratch
+deck confirmed that m on a kit device line, on a MIM capacitor and on a plain capacitor multiplies
+as expected inside a subcircuit with a parameter.
