@@ -1,8 +1,9 @@
 // Column readout that grants pixel requests by fixed priority and resets the granted pixel.
 
 module readout #(
-  parameter int N            = 4,
-  parameter int RESET_CYCLES = 150
+  parameter int N              = 4,
+  parameter int RESET_CYCLES   = 150,
+  parameter int STARTUP_CYCLES = 150000   // 3 ms at 50 MHz, 1.5 times the bias settling limit
 ) (
   input  logic                                 clk,
   input  logic                                 rst_n,
@@ -15,14 +16,20 @@ module readout #(
   output logic [N-1:0]                         pix_rst
 );
 
-  localparam int ADDR_WIDTH  = (N > 1) ? $clog2(N) : 1;
-  localparam int COUNT_WIDTH = $clog2(RESET_CYCLES);
-  localparam int SYNC_DEPTH  = 2;
+  localparam int ADDR_WIDTH    = (N > 1) ? $clog2(N) : 1;
+  localparam int COUNT_WIDTH   = $clog2(RESET_CYCLES);
+  localparam int STARTUP_WIDTH = $clog2(STARTUP_CYCLES);
+  localparam int SYNC_DEPTH    = 2;
 
-  localparam logic [COUNT_WIDTH-1:0] COUNT_START = COUNT_WIDTH'(RESET_CYCLES - 1);
+  localparam logic [COUNT_WIDTH-1:0]   COUNT_START   = COUNT_WIDTH'(RESET_CYCLES - 1);
+  localparam logic [STARTUP_WIDTH-1:0] STARTUP_START = STARTUP_WIDTH'(STARTUP_CYCLES - 1);
 
   if (RESET_CYCLES < 150) begin : g_reset_cycles_check
     $error("RESET_CYCLES must be 150 or more");
+  end
+
+  if (STARTUP_CYCLES < RESET_CYCLES) begin : g_startup_cycles_check
+    $error("STARTUP_CYCLES must be RESET_CYCLES or more");
   end
 
   if (N < 1) begin : g_size_check
@@ -64,8 +71,9 @@ module readout #(
 
   // MASK
 
-  // A request sampled while its pixel was in reset is still in the synchroniser
-  // for SYNC_DEPTH cycles after pix_rst falls, so the pixel stays masked that long.
+  // A request sampled while its pixel was in reset, or in the start-up hold, is
+  // still in the synchroniser for SYNC_DEPTH cycles after pix_rst falls, so the
+  // pixel stays masked that long.
   logic [SYNC_DEPTH-1:0] reset_tail [N];
   logic [N-1:0]          presented;
   logic [N-1:0]          masked;
@@ -121,6 +129,25 @@ module readout #(
     end
   end
 
+  // START-UP HOLD
+
+  // One shared count keeps every pixel in reset after rst_n until the bias
+  // cell has settled, because a pixel released earlier fires on the drift.
+  logic                     startup;
+  logic [STARTUP_WIDTH-1:0] startup_count;
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      startup       <= 1'b1;
+      startup_count <= STARTUP_START;
+    end else if (startup) begin
+      if (startup_count == '0)
+        startup <= 1'b0;
+      else
+        startup_count <= startup_count - 1'b1;
+    end
+  end
+
   // PIXEL RESET
 
   logic [N-1:0]           pixel_reset;
@@ -128,18 +155,18 @@ module readout #(
 
   // The synchronised reset also drives pix_rst directly, so the pixels are held
   // in reset while rst_n is low even before any clock or reset edge has been simulated.
-  assign pix_rst = pixel_reset | {N{reset}};
+  assign pix_rst = pixel_reset | {N{reset || startup}};
 
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
       for (int i = 0; i < N; i++) begin
-        pixel_reset[i] <= 1'b1;
-        reset_count[i] <= COUNT_START;
+        pixel_reset[i] <= 1'b0;
+        reset_count[i] <= '0;
         reset_tail[i]  <= '1;
       end
     end else begin
       for (int i = 0; i < N; i++) begin
-        reset_tail[i] <= {reset_tail[i][SYNC_DEPTH-2:0], pixel_reset[i]};
+        reset_tail[i] <= {reset_tail[i][SYNC_DEPTH-2:0], pixel_reset[i] || startup};
         if (handshake && ev_addr == ADDR_WIDTH'(i)) begin
           pixel_reset[i] <= 1'b1;
           reset_count[i] <= COUNT_START;

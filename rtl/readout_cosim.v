@@ -9,8 +9,9 @@ module readout_cosim (
   // header, which need not be the declaration order, so the ports are packed
   // into one vector each way and the bit order is fixed here.
   readout #(
-    .N            (4),
-    .RESET_CYCLES (400)
+    .N              (4),
+    .RESET_CYCLES   (400),
+    .STARTUP_CYCLES (400)   // benches start with the bias settled and run 0.4 ms at most
   ) u_readout (
     .clk      (in_v[0]),
     .rst_n    (in_v[1]),

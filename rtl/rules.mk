@@ -25,9 +25,14 @@ $(COSIM_DIR)/readout_cosim.so: $(READOUT_RTL) rtl/rules.mk
 cosim-smoke: $(COSIM_DIR)/readout_cosim.so
 	tests/cosim/run_smoke.sh
 
+# The testbench, then a start-up hold shorter than one pixel reset, which must
+# stop elaboration.
 logic-tb:
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -Wall -Wno-timescale -s readout_tb -o $(LOGIC_DIR)/readout_tb.vvp $(READOUT_RTL) $(READOUT_TB)
 	vvp -n $(LOGIC_DIR)/readout_tb.vvp
+	! iverilog -g2012 -s readout -Preadout.RESET_CYCLES=400 -Preadout.STARTUP_CYCLES=399 \
+	    -o $(LOGIC_DIR)/short_hold.vvp rtl/readout.sv > $(LOGIC_DIR)/short_hold.log 2>&1
+	grep -q 'STARTUP_CYCLES must be RESET_CYCLES or more' $(LOGIC_DIR)/short_hold.log
 
 .DEFAULT_GOAL := $(readout_default_goal)

@@ -3,10 +3,11 @@
 `timescale 1ns / 1ps
 
 module readout_harness #(
-  parameter int N             = 4,
-  parameter int RESET_CYCLES  = 150,
-  parameter int SEED          = 1,
-  parameter int RANDOM_CYCLES = 20000
+  parameter int N              = 4,
+  parameter int RESET_CYCLES   = 150,
+  parameter int STARTUP_CYCLES = 0,       // 0 leaves the module default
+  parameter int SEED           = 1,
+  parameter int RANDOM_CYCLES  = 20000
 ) (
   input  logic clk,
   output logic done,
@@ -16,6 +17,7 @@ module readout_harness #(
 
   localparam int ADDR_WIDTH = (N > 1) ? $clog2(N) : 1;
   localparam int R          = RESET_CYCLES;
+  localparam int S          = STARTUP_CYCLES ? STARTUP_CYCLES : 150000;
   localparam int NONE       = -1000000;
   localparam int MAX_LOG    = 64;
   localparam int MAX_REPORT = 20;
@@ -29,20 +31,40 @@ module readout_harness #(
   logic [ADDR_WIDTH-1:0] ev_addr;
   logic [N-1:0]          pix_rst;
 
-  readout #(
-    .N            (N),
-    .RESET_CYCLES (R)
-  ) dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .req_on   (req_on),
-    .req_off  (req_off),
-    .ev_ready (ev_ready),
-    .ev_valid (ev_valid),
-    .ev_addr  (ev_addr),
-    .ev_sign  (ev_sign),
-    .pix_rst  (pix_rst)
-  );
+  // The product's hold is the module default, so that column leaves it unset
+  // and the hold checks below measure the default itself.
+  if (STARTUP_CYCLES == 0) begin : g_default_hold
+    readout #(
+      .N            (N),
+      .RESET_CYCLES (R)
+    ) dut (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .req_on   (req_on),
+      .req_off  (req_off),
+      .ev_ready (ev_ready),
+      .ev_valid (ev_valid),
+      .ev_addr  (ev_addr),
+      .ev_sign  (ev_sign),
+      .pix_rst  (pix_rst)
+    );
+  end else begin : g_set_hold
+    readout #(
+      .N              (N),
+      .RESET_CYCLES   (R),
+      .STARTUP_CYCLES (S)
+    ) dut (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .req_on   (req_on),
+      .req_off  (req_off),
+      .ev_ready (ev_ready),
+      .ev_valid (ev_valid),
+      .ev_addr  (ev_addr),
+      .ev_sign  (ev_sign),
+      .pix_rst  (pix_rst)
+    );
+  end
 
   task automatic fail(input string message);
     failures++;
@@ -51,7 +73,7 @@ module readout_harness #(
   endtask
 
   // The d_cosim wrapper runs beside the N = 4 readout and must match it bit for bit.
-  if (N == 4 && R == 400) begin : g_cosim
+  if (N == 4 && R == 400 && S == 400) begin : g_cosim
     logic [7:0] out_v;
 
     readout_cosim wrapper (
@@ -71,6 +93,8 @@ module readout_harness #(
   int                    release_edge;      // first edge that samples rst_n high
   int                    on_edge [N], off_edge [N];
   int                    reset_start [N];
+  int                    reset_last [N];    // last edge of the current reset
+  logic [N-1:0]          in_hold;           // current reset is the start-up hold
   logic                  expected_valid, expected_sign;
   logic [ADDR_WIDTH-1:0] expected_addr;
   logic [N-1:0]          expected_pix_rst;
@@ -82,7 +106,7 @@ module readout_harness #(
   int                    want_addr [MAX_LOG];
   logic                  want_sign [MAX_LOG];
 
-  int                    stale_count, glitch_count;
+  int                    stale_count, glitch_count, hold_stale_count;
   int                    concurrent_count, overlap_count, both_count, hold_count, event_count;
 
   // PIXEL MODEL
@@ -93,13 +117,14 @@ module readout_harness #(
   logic [N-1:0] genuine_on, genuine_off;   // raised and not yet handshaken
   logic [N-1:0] level_on, level_off;       // genuine request levels
   logic [N-1:0] stale_on, stale_off;       // pulses inside a reset
+  logic [N-1:0] hold_on, hold_off;         // long requests inside the start-up hold
   real          linger [N];
   real          linger_override [N];       // next linger, negative for a random one
   int           seed;
   logic         stale_enable;
 
-  assign req_on  = level_on | stale_on;
-  assign req_off = level_off | stale_off;
+  assign req_on  = level_on | stale_on | hold_on;
+  assign req_off = level_off | stale_off | hold_off;
 
   function automatic int pick(input int range);
     pick = $unsigned($random(seed)) % range;
@@ -112,10 +137,12 @@ module readout_harness #(
       level_off[j] = 1'b0;
     end
 
-    // stale request that ends half a cycle after the reset falls
+    // stale request that ends half a cycle after the reset falls, at the end
+    // of every start-up hold and of a third of the pixel resets
     always @(negedge clk) begin
-      if (stale_enable && rst_n && pix_rst[j] && edge_index == reset_start[j] + R - 2
-          && pick(3) == 0) begin
+      if (stale_enable && rst_n && pix_rst[j] && edge_index == reset_last[j] - 1
+          && (in_hold[j] || pick(3) == 0)) begin
+        if (in_hold[j]) hold_stale_count++;
         #3;
         if (pick(2) == 0) stale_on[j] = 1'b1;
         else              stale_off[j] = 1'b1;
@@ -133,7 +160,7 @@ module readout_harness #(
     // short glitches well inside a reset
     always @(negedge clk) begin
       if (stale_enable && rst_n && pix_rst[j] && edge_index >= reset_start[j]
-          && edge_index < reset_start[j] + R - 4 && pick(64) == 0) begin
+          && edge_index < reset_last[j] - 3 && pick(64) == 0) begin
         #(1 + pick(8));
         stale_on[j]  = pick(2);
         stale_off[j] = !stale_on[j];
@@ -196,6 +223,8 @@ module readout_harness #(
         on_edge[j]     = 0;
         off_edge[j]    = 0;
         reset_start[j] = release_edge ? release_edge + 1 : NONE;
+        reset_last[j]  = reset_start[j] + S - 1;
+        in_hold[j]     = 1'b1;
       end
     end else begin
       for (int j = 0; j < N; j++) begin
@@ -219,6 +248,8 @@ module readout_harness #(
         on_edge[ev_addr]     = 0;
         off_edge[ev_addr]    = 0;
         reset_start[ev_addr] = edge_index;
+        reset_last[ev_addr]  = edge_index + R - 1;
+        in_hold[ev_addr]     = 1'b0;
         linger[ev_addr]      = linger_override[ev_addr] >= 0.0 ? linger_override[ev_addr]
                                                                : 0.3 + pick(70);
         linger_override[ev_addr] = -1.0;
@@ -245,7 +276,7 @@ module readout_harness #(
       end
 
       for (int j = 0; j < N; j++)
-        expected_pix_rst[j] = edge_index >= reset_start[j] && edge_index <= reset_start[j] + R - 1;
+        expected_pix_rst[j] = edge_index >= reset_start[j] && edge_index <= reset_last[j];
     end
 
     model_ready = 1'b1;
@@ -258,9 +289,7 @@ module readout_harness #(
   logic [N-1:0] last_pix_rst;
 
   function automatic int count_unknown(input logic [ADDR_WIDTH+N+1:0] bits);
-    count_unknown = 0;
-    for (int b = 0; b < ADDR_WIDTH + N + 2; b++)
-      if ($isunknown(bits[b])) count_unknown++;
+    count_unknown = $countbits(bits, 1'bx, 1'bz);
   endfunction
 
   always @(negedge clk) begin
@@ -275,7 +304,7 @@ module readout_harness #(
         fail($sformatf("pix_rst %b, expected %b", pix_rst, expected_pix_rst));
     end
 
-    if ($countones(pix_rst) >= 2 && rst_n && edge_index > release_edge + 1 + R)
+    if (rst_n && edge_index > release_edge + 1 + S && $countones(pix_rst) >= 2)
       overlap_count++;
 
     for (int j = 0; j < N; j++) begin
@@ -293,19 +322,48 @@ module readout_harness #(
     last_pix_rst = pix_rst;
   end
 
+  // START-UP HOLD
+
+  // Every pixel must stay in reset from rst_n until exactly S cycles after the
+  // synchronised release (the edge after the first one that samples rst_n high),
+  // then leave it at once, and nothing may be presented meanwhile.
+  int   hold_length;
+  logic hold_open;
+  int   hold_checks;
+
+  always @(negedge clk) begin
+    if (!rst_n || release_edge == 0 || edge_index <= release_edge) begin
+      hold_length = 0;
+      hold_open   = 1'b1;
+    end else if (hold_open) begin
+      if (ev_valid !== 1'b0)
+        fail("event presented during the start-up hold");
+      if (pix_rst === '1) begin
+        hold_length++;
+      end else begin
+        hold_open = 1'b0;
+        hold_checks++;
+        if (hold_length != S)
+          fail($sformatf("start-up hold lasted %0d cycles, expected %0d", hold_length, S));
+        if (pix_rst !== '0)
+          fail($sformatf("pix_rst %b at the end of the start-up hold", pix_rst));
+      end
+    end
+  end
+
   // STIMULUS HELPERS
 
   task automatic settle();
     #(3 + pick(5));
   endtask
 
-  task automatic wait_quiet(input string label);
+  task automatic wait_quiet(input string label, input int extra = 0);
     int cycles;
     cycles = 0;
     while ((genuine_on | genuine_off | pix_rst | level_on | level_off) != 0 || ev_valid) begin
       @(negedge clk);
       cycles++;
-      if (cycles > 4 * R + 100) begin
+      if (cycles > extra + 4 * R + 100) begin
         fail($sformatf("%s: readout did not go quiet", label));
         return;
       end
@@ -338,6 +396,25 @@ module readout_harness #(
     end
   endtask
 
+  // Release rst_n with requests through the start-up hold: a long one at every
+  // pixel that starts before the release, glitches, and a stale one across the end.
+  task automatic release_reset();
+    stale_enable = 1'b1;
+    for (int j = 0; j < N; j++) begin
+      hold_on[j]  = j % 2;
+      hold_off[j] = !(j % 2) || j == 1;
+    end
+    @(negedge clk); settle();
+    rst_n = 1'b1;
+    while (release_edge == 0 || edge_index < release_edge + S / 2) @(negedge clk);
+    settle();
+    hold_on  = '0;
+    hold_off = '0;
+    wait_quiet("start-up hold", S);
+    stale_enable = 1'b0;
+    expect_log("start-up hold", 0);
+  endtask
+
   // SEQUENCES
 
   int   ready_percent;
@@ -356,6 +433,10 @@ module readout_harness #(
     level_off     = '0;
     stale_on     = '0;
     stale_off    = '0;
+    hold_on      = '0;
+    hold_off     = '0;
+    hold_checks  = 0;
+    in_hold      = '0;
     genuine_on   = '0;
     genuine_off  = '0;
     last_pix_rst = '0;
@@ -363,6 +444,7 @@ module readout_harness #(
       linger[j]          = 1.0;
       linger_override[j] = -1.0;
       reset_start[j]     = NONE;
+      reset_last[j]      = NONE;
     end
     ev_ready = 1'b1;
     rst_n    = 1'b1;
@@ -373,11 +455,8 @@ module readout_harness #(
     if (pix_rst !== '1 || ev_valid !== 1'b0)
       fail("outputs not in reset before the first clock edge");
     unknowns += count_unknown({ev_valid, ev_sign, ev_addr, pix_rst});
-    repeat (5) @(negedge clk);
-    settle();
-    rst_n = 1'b1;
-    wait_quiet("power-on reset");
-    log_count = 0;
+    repeat (4) @(negedge clk);
+    release_reset();
 
     // two pixels at once, lowest first
     @(negedge clk); settle();
@@ -502,11 +581,9 @@ module readout_harness #(
     #1;
     if (pix_rst !== '1 || ev_valid !== 1'b0)
       fail("asynchronous reset did not take effect at once");
-    repeat (3) @(negedge clk);
-    settle();
-    rst_n = 1'b1;
-    wait_quiet("asynchronous reset");
+    repeat (2) @(negedge clk);
     log_count = 0;
+    release_reset();
 
     // random traffic with a slowly changing consumer
     stale_enable  = 1'b1;
@@ -546,7 +623,12 @@ module readout_harness #(
     if (hold_count == 0)     fail("no event held by the consumer");
     if (stale_count == 0)    fail("no stale request at a reset end");
     if (glitch_count == 0)   fail("no glitch inside a reset");
+    if (hold_checks != 2)    fail($sformatf("%0d start-up holds checked, expected 2", hold_checks));
+    if (hold_stale_count != 2 * N)
+      fail($sformatf("%0d stale requests at a hold end, expected %0d", hold_stale_count, 2 * N));
 
+    $display("N=%0d: start-up hold %0d cycles, checked %0d times, %0d stale at its end",
+             N, S, hold_checks, hold_stale_count);
     $display("N=%0d: %0d events, %0d concurrent grants, %0d both-sign, %0d held cycles, %0d stale, %0d glitches",
              N, event_count, concurrent_count, both_count, hold_count, stale_count, glitch_count);
     done = 1'b1;
@@ -556,24 +638,30 @@ endmodule
 
 module readout_tb;
 
-  logic clk = 1'b0;
-
-  always #10 clk = !clk;   // 50 MHz
-
   logic done_4, done_3, done_8;
   int   failures_4, failures_3, failures_8;
   int   unknowns_4, unknowns_3, unknowns_8;
 
-  readout_harness #(.N(4), .RESET_CYCLES(400), .SEED(11)) column_4 (
-    .clk (clk), .done (done_4), .failures (failures_4), .unknowns (unknowns_4)
+  // A column's clock stops low once its sequence is done, so the two short
+  // columns do not idle through the product-length holds of column_8.
+  logic clk_4 = 1'b0, clk_3 = 1'b0, clk_8 = 1'b0;
+
+  always #10 begin   // 50 MHz
+    clk_4 = !clk_4 && !done_4;
+    clk_3 = !clk_3 && !done_3;
+    clk_8 = !clk_8 && !done_8;
+  end
+
+  readout_harness #(.N(4), .RESET_CYCLES(400), .STARTUP_CYCLES(400), .SEED(11)) column_4 (
+    .clk (clk_4), .done (done_4), .failures (failures_4), .unknowns (unknowns_4)
   );
 
-  readout_harness #(.N(3), .RESET_CYCLES(151), .SEED(23)) column_3 (
-    .clk (clk), .done (done_3), .failures (failures_3), .unknowns (unknowns_3)
+  readout_harness #(.N(3), .RESET_CYCLES(151), .STARTUP_CYCLES(1000), .SEED(23)) column_3 (
+    .clk (clk_3), .done (done_3), .failures (failures_3), .unknowns (unknowns_3)
   );
 
   readout_harness #(.N(8), .RESET_CYCLES(150), .SEED(37)) column_8 (
-    .clk (clk), .done (done_8), .failures (failures_8), .unknowns (unknowns_8)
+    .clk (clk_8), .done (done_8), .failures (failures_8), .unknowns (unknowns_8)
   );
 
   int failures, unknowns;
