@@ -1,9 +1,9 @@
-readout_io smoke test: d_cosim readout behind its bridges and kit inverters
+readout_io smoke test: d_cosim readout behind its kit buffers, bridges and kit inverters
 
-* readout_io.spice is a copy of the column's cell with $ROOT filled in, written
-* next to this deck by run_smoke.sh
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* run_smoke.sh fills in the kit's root here, and the project's root in its copy
+* of readout_io.spice next to this deck
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include readout_io.spice
 
 .param vdd=1.8
@@ -17,7 +17,9 @@ vrst rst_n 0 pwl(0 0 1.503u 0 1.5035u {vdd})
 vready ev_ready 0 {vdd}
 
 * REQUESTS
-* after the power-on reset of the pixels (about 9.5 us): two pixels at once (0 OFF, 2 ON),
+* Every input changes at a falling clock edge, or 7 ns before a rising one for
+* rst_n, so the kit buffers' delay of under 0.1 ns cannot move a sample.
+* After the start-up hold (about 9.5 us): two pixels at once (0 OFF, 2 ON),
 * a pulse inside pixel 2's reset, pixel 1 with both signs, pixel 3 during pixel 1's reset,
 * pixel 0 again after its reset
 von0 on0 0 pwl(0 0 22u 0 22.0005u {vdd} 22.2u {vdd} 22.2005u 0)
@@ -61,8 +63,9 @@ meas tran rstb2_low trig v(rstb2) val=0.9 fall=2 targ v(rstb2) val=0.9 rise=2
 meas tran pix_rst2_high trig v(pix_rst2) val=0.9 rise=2 targ v(pix_rst2) val=0.9 fall=2
 
 * CYCLE SAMPLES
-* outputs settle about 1 ns after a rising edge (1010 ns + 20 ns k), so each
-* cycle is read 12 ns after its edge
+* outputs settle about 1.3 ns after a rising edge of the source clock
+* (1010 ns + 20 ns k), kit buffer included, so each cycle is read 12 ns after
+* its edge
 let half = 0.9
 let cycles = floor((length(v(ev_valid)) - 1043) / 20)
 let want_addr = vector(5)
@@ -92,6 +95,40 @@ end
 if v(rstb0)[500] gt half or v(rstb1)[500] gt half or v(rstb2)[500] gt half or v(rstb3)[500] gt half
   echo "rstb high in reset before the clock runs"
   let failures = failures + 1
+end
+
+* START-UP HOLD AND OUTPUT DELAY
+* rst_n is first sampled at 1510 ns, so the wrapper's hold of 400 cycles ends at
+* the edge at 1530 ns + 400 x 20 ns. Each output edge must land within 6 ns of
+* its clock edge, well ahead of the sample at 12 ns.
+let hold_edge = 9.53025e-6
+let output_delay = 0
+let j = 0
+while j lt 4
+  let fall_time = 0
+  let rise_time = 0
+  meas tran fall_time when v(pix_rst$&j)=0.9 fall=1
+  meas tran rise_time when v(rstb$&j)=0.9 rise=1
+  let fall_delay = fall_time - hold_edge
+  let rise_delay = rise_time - hold_edge
+  if fall_delay lt 0 or fall_delay gt 6e-9 or rise_delay lt 0 or rise_delay gt 6e-9
+    echo "pixel $&j: start-up hold not released at 9.530 us"
+    let failures = failures + 1
+  end
+  if rise_delay gt output_delay
+    let output_delay = rise_delay
+  end
+  let j = j + 1
+end
+let valid_rise = 0
+meas tran valid_rise when v(ev_valid)=0.9 rise=1
+let valid_delay = valid_rise - 1.01025e-6 - 20e-9 * floor((valid_rise - 1.01025e-6) / 20e-9)
+if valid_delay gt 6e-9
+  echo "ev_valid rose $&valid_delay s after its clock edge"
+  let failures = failures + 1
+end
+if valid_delay gt output_delay
+  let output_delay = valid_delay
 end
 
 let events = 0
@@ -176,9 +213,11 @@ if abs(rstb2_low - 8e-6) gt 5e-9 or abs(pix_rst2_high - 8e-6) gt 5e-9
 end
 
 let rstb2_low_us = rstb2_low * 1e6
+let output_delay_ns = output_delay * 1e9
 echo "events = $&events"
 echo "resets = $&resets"
 echo "rstb2_low_us = $&rstb2_low_us"
+echo "output_delay_ns = $&output_delay_ns"
 echo "failures = $&failures"
 if failures eq 0
   echo "readout_smoke: PASS"
