@@ -23,10 +23,10 @@ xpd3 pd3 l 0 photodiode
 vlrest lrest l 0
 
 * RELEASE
-* The readout holds every pixel in reset for 150000 cycles of 50 MHz after rst_n, which the chip
-* releases with the supply, plus two cycles of its synchroniser: 3.02 ms. A kit gate releases the
-* pixels at that time here, because a clocked run of 4 ms is too slow; tb/readout_tb.sv checks the
-* hold itself.
+* The readout holds every pixel in reset for STARTUP_CYCLES = 150000 cycles of 50 MHz after its
+* synchronised rst_n, which the chip releases once the supply is up at 20 us: 3.02 ms. A kit gate
+* releases the pixels at that time here, because a clocked run of 4 ms is too slow;
+* tb/readout_tb.sv checks the hold itself.
 vrq rq 0 pwl(0 0 20u {vdd} 3.02m {vdd} 3.020002m 0)
 xrd rq 0 0 vdd vdd rb sky130_fd_sc_hd__inv_2
 

@@ -35,7 +35,7 @@ voff3 off3 0 pwl(0 0 16.5u 0 16.5005u {vdd} 16.7u {vdd} 16.7005u 0)
 * DUT
 xio clk rst_n ev_ready on0 on1 on2 on3 off0 off1 off2 off3
 + ev_valid ev_sign ev_addr0 ev_addr1 pix_rst0 pix_rst1 pix_rst2 pix_rst3
-+ rstb0 rstb1 rstb2 rstb3 vdd vss readout_io
++ rstb0 rstb1 rstb2 rstb3 vdd vdd vss readout_io
 
 * pixel reset switch, its dummy driver and wire
 crstb0 rstb0 0 30f
