@@ -1,10 +1,10 @@
-Shrelo bias cell settling: supply ramp, vga from the top rail, light steps 1 nA to 100 pA and back
+Shrelo bias cell settling: power-up, vga from either rail, light steps 1 nA to 100 pA and back
 .include benches/array_rest.spice
 .include cells/column_pixels.spice
-.param vgastart=0 ramp=1 light=1 steps=0
+.param ramp=1 light=1 steps=0 vgastart=0 porstart=0
 
 * SUPPLY
-* with ramp=1 the supply rises in 20 us with every node at zero; otherwise it is steady
+* with ramp=1 the supply rises from zero in 20 us; otherwise it is steady
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 20u {vdd})
 xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
 + npix={npix}
@@ -23,7 +23,10 @@ xpd3 pd3 l 0 photodiode
 * RESET HELD
 xrd vdd 0 0 vdd vdd rb sky130_fd_sc_hd__inv_2
 
-.ic v(vga)={vgastart}
+* START
+* The power-up run starts with every node at zero (uic). The other runs start from the operating
+* point found with vga and por held at these values, which are released when the transient begins.
+.ic v(vga)={vgastart} v(xbias.por)={porstart}
 
 .control
 set num_threads=1
@@ -31,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vga) v(vdd)
 
-* supply ramp from zero, vga from the bottom rail, light steady at 1 nA
+* power-up: supply ramp from zero, light 1 nA, por presets vga
 tran 1u 3m uic
 let vga = v(vga)
 wrdata settle_ramp.dat vga
@@ -41,15 +44,23 @@ set vgaend = "$&vgafinal"
 let vtop = v(vdd)[length(vga) - 1]
 set vddend = "$&vtop"
 
-* vga from the top rail at power-up, supply and light steady at 1 nA
+* vga at the top rail, por released, supply steady
 alterparam ramp=0
 alterparam vgastart=$vddend
+alterparam porstart=$vddend
 reset
-tran 1u 3m uic
+tran 1u 3m
 let vga = v(vga)
-wrdata settle_rail.dat vga
+wrdata settle_top.dat vga
 
-* light steps from 1 nA, with vga held at its settled value until the start
+* vga at the bottom rail, every pixel starved, por released, supply steady
+alterparam vgastart=0
+reset
+tran 1u 3m
+let vga = v(vga)
+wrdata settle_bottom.dat vga
+
+* light steps from 1 nA, from the settled vga
 alterparam steps=1
 alterparam vgastart=$vgaend
 reset

@@ -6,13 +6,11 @@
 * three decades of light then span V_ph from about 0.16 V below that point to 0.12 V above it (tt).
 * W/L 4/1 lvt diode, body tied to source in its own p-well: about 0.3 V below vdd at 20 nA
 xmgn vdd vdd ibg ibg sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mp1's own four units, diode-connected at I_b1/16
-xmg1 vg vg ibg ibg sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* four ib1 units in series: I_b1/16
-xmgs1 vg ib1 ngs1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgs2 ngs1 ib1 ngs2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgs3 ngs2 ib1 ngs3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgs4 ngs3 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sixteen of Mp1's units, diode-connected at I_b1/4: Mp1's current density at 0.6 nA, and enough
+* current to pull the vg line back after the Mp1 gates of the whole array couple a V_ph step into it
+xmg1 vg vg ibg ibg sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one ib1 unit: I_b1/4
+xmgs vg ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS MASTERS
 * Each bench current enters a diode-connected master; a short poly strap joins the master to its line.
@@ -77,30 +75,26 @@ xmsc1 vgadrive ib1 nsc1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 xmsc2 nsc1 ib1 nsc2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc3 nsc2 ib1 nsc3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc4 nsc3 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 pF: tau = C n U_T 16 / I_b1, about 0.28 ms at tt (loop crossing near 570 Hz) and independent of light
-xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+* 1.6 pF, with about 1.2 pF of Mp2 gates and line from a 64-pixel array: tau = C n U_T 16 / I_b1,
+* about 0.19 ms at tt (loop crossing near 840 Hz) and independent of light
+xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=40 l=20
 
 * PULL-DOWN ASSIST
-* The subthreshold sink alone slews vga down at only 0.15 V/ms. A copy of the replica against a
-* sixteenth of its current flags vga more than n U_T ln 16 above its working point, and a limited
-* pull-down then discharges it. The margin covers the flag's delay, so vga stops above its working
-* point and settles from there without crossing it.
+* The sink alone slews vga down at only I_b1/16. A copy of the replica at eight times its current
+* works against a quarter of I_b1, and any shortfall, once vga is more than n U_T ln 2 above its
+* working point, is mirrored and multiplied into a limited pull-down. The error is a current, so the
+* pull-down fades out as vga nears the threshold instead of switching off late.
 * two units in parallel: eight times the replica's current at the working point
-xmpd1 flag vga vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* eight ib1 units in series: I_b1/32, a sixteenth of the copy's current at the working point
-xmsd1 flag ib1 nsd1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd2 nsd1 ib1 nsd2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd3 nsd2 ib1 nsd3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd4 nsd3 ib1 nsd4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd5 nsd4 ib1 nsd5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd6 nsd5 ib1 nsd6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd7 nsd6 ib1 nsd7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd8 nsd7 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* skewed low, so that the flag releases the pull-down after a short rise
-xmip assist flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmin assist flag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* switch and limit: eight ib1 units carry 20 nA, 5 mV/us on vga, slow enough for the flag to stop it
-xmpd vgadrive assist npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdc nerr vga vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one ib1 unit: I_b1/4
+xmda nerr ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shortfall mirror, off while the copy holds nerr at vphr
+xmdp nerr nerr vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdq nassist nerr vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L 0.42/4 diode against four 0.42/1 units: gain near 16
+xmdn nassist nassist vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd vgadrive nassist npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* eight ib1 units: 20 nA at most
 xmpdl npd ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-ON PRESET
@@ -117,4 +111,21 @@ xcpor por vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xmporsink por ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W/L 0.42/4: microamperes while por is low, picoamperes of leakage once it is at vdd
 xmpup vgadrive por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RE-ARM
+* A vga far below its working point (vga at the bottom rail) starves every pixel, and the replica
+* follows the starved avg line up only as fast as that line charges, which took over 2 ms at tt.
+* Such a vga also makes the replica's Mp2 take its clamp's whole load current. A copy of the clamp
+* transistor finds its current under a quarter of the load's and empties por, so the preset runs
+* again as after power-up. por then recharges at its own rate, so the re-arm cannot latch.
+* the clamp transistor's own unit against four clamp-load units in series (10 nA)
+xmrx rearm pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp1 rearm vbpr nrp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp2 nrp1 vbpr nrp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp3 nrp2 vbpr nrp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp4 nrp3 vbpr nrg vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cut while vga is near vdd, so the preset cannot hold itself through the re-arm
+xmrg nrg vga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W/L 1/1: tens of microamperes, so por is empty before the pull-up lifts vga out of the overload
+xmrd por rearm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
