@@ -115,17 +115,18 @@ xmpup vgadrive por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd
 * RE-ARM
 * A vga far below its working point (vga at the bottom rail) starves every pixel, and the replica
 * follows the starved avg line up only as fast as that line charges, which took over 2 ms at tt.
-* Such a vga also makes the replica's Mp2 take its clamp's whole load current. A copy of the clamp
-* transistor finds its current under a quarter of the load's and empties por, so the preset runs
-* again as after power-up. por then recharges at its own rate, so the re-arm cannot latch.
-* the clamp transistor's own unit against four clamp-load units in series (10 nA)
-xmrx rearm pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrp1 rearm vbpr nrp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrp2 nrp1 vbpr nrp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrp3 nrp2 vbpr nrp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrp4 nrp3 vbpr nrg vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cut while vga is near vdd, so the preset cannot hold itself through the re-arm
-xmrg nrg vga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Such a vga also makes the replica's Mp2 take its clamp's whole load current. A copy of that chain
+* then outweighs a copy of the clamp transistor and empties por, so the preset runs again as after
+* power-up. Once vga is lifted the copy stops, and por recharges at its own rate.
+* four Mp2 units in series, as the replica's: I_b1/16 at the working point
+xmrc1 rearm vga nrc1 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrc2 nrc1 vga nrc2 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrc3 nrc2 vga nrc3 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrc4 nrc3 vga vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two units of the clamp transistor: twice its current, which stays above 10 nA in operation
+xmrx rearm pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one ib1 unit holds rearm low while both copies are off
+xmrs rearm ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W/L 1/1: tens of microamperes, so por is empty before the pull-up lifts vga out of the overload
 xmrd por rearm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
