@@ -123,7 +123,8 @@ xmrc1 rearm vga nrc1 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xmrc2 nrc1 vga nrc2 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrc3 nrc2 vga nrc3 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrc4 nrc3 vga vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two units of the clamp transistor: twice its current, which stays above 10 nA in operation
+* two units of the clamp transistor: twice its current, well above the copy's I_b1/16 at rest and
+* its tenfold after a decade step up to 10 nA
 xmrx rearm pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one ib1 unit holds rearm low while both copies are off
 xmrs rearm ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
