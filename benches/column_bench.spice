@@ -6,6 +6,12 @@
 .include cells/readout_io.spice
 .include cells/column.spice
 
+* DEVICE BYPASS
+* Device evaluations are skipped where a device's terminals have not moved, which cuts the run
+* time of the clocked benches by about a third; the step bench's events and latencies at tt came
+* out the same with and without it.
+.option bypass=1
+
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
@@ -14,9 +20,8 @@ xcol pd0 pd1 pd2 pd3 clk rst_n ready ev_valid ev_sign ev_addr0 ev_addr1
 + pix_rst0 pix_rst1 pix_rst2 pix_rst3 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vddd 0 column
 
 * CLOCK, RESET AND READY
-* pulses with 0.5 ns edges through kit buffers on the logic supply, as the chip's own drivers would
-* give them
-vclk clksrc 0 pulse(0 {vdd} 1u 0.5n 0.5n 9.5n 20n)
+* pulses through kit buffers on the logic supply, which give them the edges of the chip's own drivers
+vclk clksrc 0 pulse(0 {vdd} 1u 0.1n 0.1n 9.9n 20n)
 vrst rstsrc 0 pwl(0 0 2u 0 2.002u {vdd})
 vready readysrc 0 {vdd}
 xdclk clksrc 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2

@@ -1,6 +1,8 @@
 * STEP STIMULUS
 * Paired 20 % steps with 50 ns edges on a base light of {base} nA: pixel 0 up and 1 down at 20 us,
-* 2 up and 3 down at 60 us, the reverse at 100 us and 140 us, and all four at once at 180 us.
+* 2 up and 3 down at 60 us, the reverse at 100 us and 140 us, and all four at once at 180 us. The
+* deck's tstop ends the run after the steps that it needs.
+.csparam tstop={tstop}
 .include benches/column_bench.spice
 
 vl0 l0 0 pwl(0 {base} 20u {base} 20.05u {1.2*base} 100u {1.2*base} 100.05u {0.96*base}
@@ -16,7 +18,7 @@ vl3 l3 0 pwl(0 {base} 60u {base} 60.05u {0.8*base} 140u {0.8*base} 140.05u {0.96
 .control
 set num_threads=1
 save v(l0) v(l1) v(l2) v(l3) v(dark) v(ev_valid) v(ev_sign) v(ev_addr0) v(ev_addr1)
-tran 2n 220u
+tran 2n $&tstop
 let light0 = v(l0)*1e-9 + v(dark)
 let light1 = v(l1)*1e-9 + v(dark)
 let light2 = v(l2)*1e-9 + v(dark)

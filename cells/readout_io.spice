@@ -2,12 +2,10 @@
 + ev_valid ev_sign ev_addr0 ev_addr1 pix_rst0 pix_rst1 pix_rst2 pix_rst3
 + rstb0 rstb1 rstb2 rstb3 vdd vddd vss
 
-* INPUT CELLS
-* the readout's own input gates on the logic supply vddd, so the pixels and the bench drivers see a
-* logic load and the array's supply current holds no clock power
-xbclk clk vss vss vddd vddd clkb sky130_fd_sc_hd__buf_1
-xbrst rst_n vss vss vddd vddd rst_nb sky130_fd_sc_hd__buf_1
-xbready ev_ready vss vss vddd vddd ev_readyb sky130_fd_sc_hd__buf_1
+* REQUEST INPUT CELLS
+* The readout's own input gates, on the logic supply vddd, so the comparators drive a logic load.
+* clk, rst_n and ev_ready come from kit buffers on the chip side and go straight to the bridge: a
+* second buffer on the clock doubled the clocked benches' run time and adds no load that matters.
 xbon0 on0 vss vss vddd vddd on0b sky130_fd_sc_hd__buf_1
 xbon1 on1 vss vss vddd vddd on1b sky130_fd_sc_hd__buf_1
 xbon2 on2 vss vss vddd vddd on2b sky130_fd_sc_hd__buf_1
@@ -19,7 +17,7 @@ xboff3 off3 vss vss vddd vddd off3b sky130_fd_sc_hd__buf_1
 
 * INPUT BRIDGES
 * thresholds follow the column supply parameter, so they sit near mid-rail at every corner
-abridge_in [%vd(clkb vss) %vd(rst_nb vss) %vd(ev_readyb vss)
+abridge_in [%vd(clk vss) %vd(rst_n vss) %vd(ev_ready vss)
 + %vd(on0b vss) %vd(on1b vss) %vd(on2b vss) %vd(on3b vss)
 + %vd(off0b vss) %vd(off1b vss) %vd(off2b vss) %vd(off3b vss)]
 + [dclk drst_n dready don0 don1 don2 don3 doff0 doff1 doff2 doff3] readout_adc

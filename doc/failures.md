@@ -116,3 +116,48 @@ the array is now benches/rest_pixel.spice, a flat copy of the pixel with every d
 by a count, written by tools/rest_pixel.py from cells/ and checked against them by a test. A scratch
 deck confirmed that m on a kit device line, on a MIM capacitor and on a plain capacitor multiplies
 as expected inside a subcircuit with a parameter.
+
+## The bias loop slowed down with the whole array on vga
+
+With the other 60 pixels on the line, their Mp2 gates and the line added about 1.2 pF to the 4 pF
+averaging capacitor. The loop crossing fell to 452 Hz, so the adaptation time constant grew to
+0.35 ms at tt and 0.39 ms at slow_hot, and the settle bench's top-rail run at tt was not within 1 mV
+until 2.94 ms. The averaging capacitor is now 1.6 pF, which puts the time constant back at 0.19 ms
+at tt and 0.21 ms at slow_hot (loops bench crossing, schematic).
+
+## The pull-down assist stopped too high
+
+The flag that released the limited pull-down tripped at n U_T ln 16 above the working point, and
+the subthreshold tail from there took about six time constants: with 1.6 pF the bottom-rail run
+settled in 1.74 ms at tt. The assist is now current-mode. A copy of the replica (two units) works
+against I_b1/4, and its shortfall, mirrored about sixteen times and limited to 20 nA, pulls vga
+down from n U_T ln 2 above the working point and fades out as vga arrives.
+
+## Start from the bottom rail crawled
+
+Started truly low (vga at 0 V, por at vdd), every Mp2 took its clamp's whole current, every pd sat
+at the forward clamp and the avg line carried picoamperes. The replica could follow the avg line
+only as fast as that line charged, over 2 ms at tt, and a stronger pull-down on vg (tried next)
+still left the bottom run at 2.72 ms. The fix re-arms the power-on preset: a copy of the replica's
+Mp2 chain works against two units of the replica's clamp transistor, and while vga is so low that
+the chain takes the whole clamp load, an NMOS empties por and the preset runs again as after
+power-up. It cannot latch, because the copy lets go as soon as vga rises and por recharges at its
+fixed rate. A first re-arm with a fixed 10 nA pull-up turned the operating point at 10 nA into a
+transient one, which left the loops rows without a value at three corners. Its pull-up is now the
+copy of the replica chain, which exists only while vga is far below its working point.
+
+## The array's Mp1 gates lifted vg
+
+The whole array's Mp1 gates couple a rise of V_ph into vg. After power-up vg rose by 0.2 to 0.4 V,
+and its 0.625 nA sink could not pull it back in time. The V_G reference now runs at four times its
+current (16 Mp1 units against one ib1 unit, the same current density, so vg moves by under 1 mV).
+
+## A kit buffer on the readout's clock input doubled the clocked run time
+
+Driving clk through a kit buffer on the bench side and a second one inside readout_io made the step
+bench take 24 minutes at tt, against 4.6 minutes with the ideal clock (473 thousand time points
+against 304 thousand, at three times the time a point). Without the readout-side buffer it took
+17 minutes, and 0.1 ns source edges into the bench buffer saved another fifth. The readout keeps
+its input gates on the request lines, where the pixels need the load, and takes clk, rst_n and
+ev_ready from the bench's kit buffers directly. The step bench at 10 nA, which feeds only the
+stretch row, now stops after its first two pairs of steps.
