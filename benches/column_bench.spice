@@ -6,12 +6,6 @@
 .include cells/readout_io.spice
 .include cells/column.spice
 
-* DEVICE BYPASS
-* Device evaluations are skipped where a device's terminals have not moved, which cuts the run
-* time of the clocked benches by about a third; the step bench's events and latencies at tt came
-* out the same with and without it.
-.option bypass=1
-
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell

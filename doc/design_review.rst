@@ -24,8 +24,8 @@ Plan review
      - serious
      - The bench photodiode takes only the kit card's junction capacitance, with no saturation
        current. All dark current comes from the bench source, 1 pA x 2^((T - 70)/7).
-     - Row ``light`` at every corner, and the project's row ``dark_current`` (the light bench
-       prints the net dark current of a dark bench photodiode against the stated value).
+     - Row ``light`` at every corner. The bench photodiode is checked by reading its netlist:
+       its only current elements are the light and dark sources and a forward-only clamp.
    * - R2
      - Reset injection of 30 mV at fast against a 65 mV trip, with A1 nearer 4.2 than 5.2, moves
        ON to 2.3 to 2.7 % and OFF to 8.1 to 8.4 %.

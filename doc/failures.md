@@ -160,4 +160,7 @@ against 304 thousand, at three times the time a point). Without the readout-side
 17 minutes, and 0.1 ns source edges into the bench buffer saved another fifth. The readout keeps
 its input gates on the request lines, where the pixels need the load, and takes clk, rst_n and
 ev_ready from the bench's kit buffers directly. The step bench at 10 nA, which feeds only the
-stretch row, now stops after its first two pairs of steps.
+stretch row, now stops after its first two pairs of steps. Device bypass
+(`.option bypass=1`) cut a 10 us piece of the step bench from 40 s to 26 s, but the whole step
+bench at tt then gave a train of ON events every 8 us on pixels 0 to 2 and missed nine steps, so
+it is not used.
