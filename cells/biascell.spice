@@ -42,11 +42,13 @@ xroff iboff vboff sky130_fd_pr__res_generic_po w=0.33 l=1.65
 xmb1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AVERAGE PHOTOCURRENT
-* The avg line carries a quarter copy from each of the npix pixels of the array, so npix/4 diode
-* units against one mirror unit give the replica the array mean.
-* W/L 2/8 units, long for matching at 10 pA
-xmavg avg avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m={npix/4} ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrep pdr avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The avg line carries a quarter copy from each of the npix pixels of the array, so npix diode
+* units against four mirror units give the replica the array mean.
+* W/L 2/8 units, long for matching at 10 pA. Four mirror units rather than one: the mirror's
+* flicker noise reaches every pixel through vga, and with one unit it was a quarter of the noise
+* at vdiff at 10 pA.
+xmavg avg avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m={npix} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrep pdr avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLICA PHOTORECEPTOR
 * the pixel's own devices, so vphr is a pixel's V_ph at the mean light
