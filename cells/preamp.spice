@@ -11,8 +11,9 @@ xmn2 vs2 vs2 vs1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=9
 xmn3 vlog vlog vs2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * FOLLOWER TO C1
-* W/L 4/1, body tied to source in its own p-well: g_buf near 1
-xmsf vdd vlog vbuf vbuf sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ten units of W/L 4/1, body tied to source in its own p-well: g_buf near 1, and V_GS about
+* 80 mV under a single unit's, so the sink stays saturated for a pixel at a tenth of the mean at fast
+xmsf vdd vlog vbuf vbuf sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two units of W/L 2/4, twice the master: 8 nA
 xmsk vbuf vbsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
