@@ -15,15 +15,11 @@ xmpl vph vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * A copy of the input sinks I_s from boost. Once the demand on vph leaves the input less than I_s,
 * the shortfall flows in the diode and returns to vph twelve times larger. A pixel near the mean
 * leaves the input more than I_s, so the booster sleeps and the loop is the single stage alone.
-* eight load units in series: I_s = 5 nA
-xmbs1 boost vbpr nbs1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs2 nbs1 vbpr nbs2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs3 nbs2 vbpr nbs3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs4 nbs3 vbpr nbs4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs5 nbs4 vbpr nbs5 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs6 nbs5 vbpr nbs6 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs7 nbs6 vbpr nbs7 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs8 nbs7 vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two W/L 2/12 in series: I_s near 5.5 nA, which holds the loop's margin above 45 degrees at
+* three times a 10 nA mean. Two long devices in place of series units keep the clocked benches
+* within their time-out.
+xmbs boost vbpr nbs vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbt nbs vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the input's own unit
 xmnb boost sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Hold the booster's pole well under the loop crossing, so that the input alone carries the loop
