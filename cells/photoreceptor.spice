@@ -30,7 +30,7 @@ xmbc vdd boost vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.5
 xmbd boost boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmbm bgate boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmbp bgate bgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* four output units: 3 x 4 = 12 times the shortfall, up to 60 nA
+* four output units: 3 x 4 = 12 times the shortfall, up to about 67 nA
 xmbo vph bgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * AVERAGE COPY
