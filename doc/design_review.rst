@@ -122,3 +122,75 @@ shortest bench that shows it.
        to either limit of 3 % to 8 %. The mismatch bench prints pixel 0's first thresholds for
        every seed. The model's rows will take the same rule when the model is built.
      - Extractor tests with a value outside the window on each side, and in both orders.
+
+Review of the first cut
+-----------------------
+
+The landed column was read as a designer would read it, and each case was confirmed with a short
+simulation on the schematic. Every locked row was met when this review started; these cases lie
+outside what the benches drove then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R8
+     - The bias cell averaged the four simulated pixels only. Pixel 0 stepping +30 % alone lowered
+       every mirror gain by about 7 %, and pixels 1 to 3 each fired a false OFF.
+     - serious
+     - The column's avg, vga, vg and bias lines are ports that the array joins, and the bias
+       cell's averaging is sized for npix = 64 pixels (a parameter). Every bench holds the other 60
+       pixels as a flat copy of the pixel with every device multiplied by 60, held in reset, with
+       its own bench photodiode at the mean light (ngspice ignores m on a pixel instance, see the
+       design failure notes). The idle bench divides the whole array's supply current by 64.
+     - The project's row ``crosstalk`` (one pixel steps +100 % and then -50 % alone, no event on
+       the others within 2 ms, every corner) and ``make array-size`` for the smallest array.
+   * - R9
+     - A pixel at a tenth of a 1 nA mean read +31 % at fast, one at a thirtieth was blind, and one
+       at three times a 10 nA mean was blind at every corner.
+     - serious
+     - The clamp keeps a standing load and gains a booster: a copy of its input compares itself
+       with a small current, and the shortfall, mirrored twelve times, sources a bright pixel's
+       demand. The follower is ten units wide, so its V_GS is about 80 mV lower and the sink stays
+       saturated for the dimmest pixel at fast.
+     - The project's rows ``scene_threshold`` and ``scene_missed`` (pixels at 1/10 and 3 times the
+       mean at 100 pA, 1 nA and 10 nA, every corner).
+   * - R10
+     - The readout released the pixels 400 cycles after rst_n, about 1.4 ms before vbuf came
+       within one threshold of its final level, so each released pixel would fire some 140
+       events.
+     - serious
+     - The readout holds every pixel in reset for STARTUP_CYCLES = 150000 cycles (3 ms at 50 MHz,
+       1.5 times the 2 ms settling limit) after its synchronised rst_n, with one shared counter.
+       Requests seen in the hold are masked for the synchroniser's depth after it.
+     - The project's row ``powerup`` (supply ramp from zero, release at the hold, no event in
+       the next 1 ms, every corner) and the hold checks in ``tb/readout_tb.sv`` at 150000, 1000
+       and 400 cycles.
+   * - R11
+     - Both settle runs used uic, so the "bottom rail" run was the same start as the top one.
+       Started truly low the loop took 4.45 ms at tt.
+     - serious
+     - The settle bench starts from power-up, from vga at vdd with por released, and from vga at
+       0 V with por at vdd, each held through the operating point. The bias cell re-arms its
+       power-on preset when the replica's Mp2 chain takes the replica clamp's whole current, and
+       its pull-down assist is current-mode.
+     - Rows ``settle`` and ``settle_ringing`` from the three starts and the light steps.
+   * - R12
+     - The dark_current row compared the bench source with the same formula and could not fail.
+     - minor
+     - Removed. The bench photodiode's only current elements are the light and dark sources and
+       a forward-only clamp, which a reader can check in its netlist.
+     - Row ``light`` at every corner.
+   * - R13
+     - Clock, rst_n and ev_ready were ideal pulses, the comparator outputs met only a bridge, and
+       decks named the kit's cell library by a machine path.
+     - minor
+     - The bench drives clk, rst_n and ev_ready through kit buffers on a logic supply, every on
+       and off line enters the readout through a kit buffer before its bridge, and no deck names
+       a machine path (signoff supplies the kit cells; the smoke test fills in $PDK_ROOT).
+     - The step bench and its latency, and the d_cosim smoke test.
