@@ -5,7 +5,7 @@ CONFIG  := signoff/shrelo.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all build step step10n threshold bench test check crossed array-size pixel model pnr clean
+.PHONY: all build step step10n threshold bench test check crossed array-size scene-range pixel model pnr clean
 
 all: build
 
@@ -49,15 +49,25 @@ CROSSED_CORNERS := ff_low_cold,ff_low_hot,ss_high_cold,sf,fs,ss_low_passives,ff_
 CROSSED_BENCHES := headroom loops settle crosstalk scene powerup light
 
 crossed: build
-	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 \
+	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 2 \
 	    --out build/signoff/crossed
 
 # smallest array per bias cell: the crosstalk bench with fewer pixels
 ARRAY_SIZES := 12,16,20,24,32
 
 array-size: build
-	$(SIGNOFF) sim signoff/shrelo.toml crosstalk --corner tt,slow,slow_hot,fast --at npix=$(ARRAY_SIZES) -j 4 \
+	$(SIGNOFF) sim signoff/shrelo.toml crosstalk --corner tt,slow,slow_hot,fast --at npix=$(ARRAY_SIZES) -j 2 \
 	    --out build/signoff/array-size
+
+# intra-scene range: the scene bench with dimmer and brighter pixels than its rows use
+DIM_RATIOS := 0.1,0.05,0.033,0.02
+BRIGHT_RATIOS := 3,4,5,6
+
+scene-range: build
+	$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at dim=$(DIM_RATIOS) -j 2 \
+	    --out build/signoff/scene-dim
+	$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at bright=$(BRIGHT_RATIOS) -j 2 \
+	    --out build/signoff/scene-bright
 
 # NOT BUILT YET
 pixel model pnr:

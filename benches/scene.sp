@@ -1,7 +1,7 @@
 Shrelo scene: pixels at a tenth and at three times the array mean against a pixel at the mean
 .include benches/array_rest.spice
 .include cells/column_pixels.spice
-.param level=1
+.param level=1 dim=0.1 bright=3
 
 vdd vdd 0 {vdd}
 xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
@@ -10,15 +10,18 @@ xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 vg vga vbpr v
 + vdd 0 column_pixels
 
 * LIGHT
-* Pixel 0 sits at a tenth of the level, pixel 1 at three times it and pixel 2 at it. The three ramp up
-* 25 % over 2.5 ms and then down 25 % from there, while pixel 3, also at the level, ramps the other
-* way. The rest of the array moves against their sum, so the array mean stays where it started.
-vl0 l0 0 pwl(0 {0.1*level} 0.3m {0.1*level} 2.8m {0.125*level} 2.9m {0.125*level} 5.4m {0.09375*level})
-vl1 l1 0 pwl(0 {3*level} 0.3m {3*level} 2.8m {3.75*level} 2.9m {3.75*level} 5.4m {2.8125*level})
+* Pixel 0 sits at dim times the level, pixel 1 at bright times it and pixel 2 at it. The three ramp
+* up 25 % over 2.5 ms and then down 25 % from there, while pixel 3, also at the level, ramps the
+* other way. The rest of the array moves against their sum, so the array mean stays where it
+* started.
+vl0 l0 0 pwl(0 {dim*level} 0.3m {dim*level} 2.8m {1.25*dim*level} 2.9m {1.25*dim*level}
++ 5.4m {0.9375*dim*level})
+vl1 l1 0 pwl(0 {bright*level} 0.3m {bright*level} 2.8m {1.25*bright*level} 2.9m {1.25*bright*level}
++ 5.4m {0.9375*bright*level})
 vl2 l2 0 pwl(0 {level} 0.3m {level} 2.8m {1.25*level} 2.9m {1.25*level} 5.4m {0.9375*level})
 vl3 l3 0 pwl(0 {level} 0.3m {level} 2.8m {0.75*level} 2.9m {0.75*level} 5.4m {1.0625*level})
-vlrest lrest 0 pwl(0 {level} 0.3m {level} 2.8m {level*(1-0.775/(npix-4))}
-+ 2.9m {level*(1-0.775/(npix-4))} 5.4m {level*(1+0.19375/(npix-4))})
+vlrest lrest 0 pwl(0 {level} 0.3m {level} 2.8m {level*(1-0.25*(dim+bright)/(npix-4))}
++ 2.9m {level*(1-0.25*(dim+bright)/(npix-4))} 5.4m {level*(1+0.0625*(dim+bright)/(npix-4))})
 xpd0 pd0 l0 0 photodiode
 xpd1 pd1 l1 0 photodiode
 xpd2 pd2 l2 0 photodiode

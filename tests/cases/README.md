@@ -26,3 +26,9 @@ and commit the result. The test `test_cases_match_their_generator` fails when a 
 | settle_exponential.dat, settle_ringing.dat | the first and last of these alone |
 | settle_near.dat | exponential that enters the band just before the last tenth of the run |
 | settle_late.dat, settle_slow.dat | exponentials that do not settle in the run |
+| crosstalk_quiet.dat | a stepped pixel's ON and OFF events in their windows, other pixels' edges only outside them |
+| crosstalk_false.dat | the same with three edges of unstepped pixels inside the windows and one outside |
+| crosstalk_no_off.dat | the stepped pixel gives ON where its OFF is expected |
+| scene_1n.dat, scene_10n.dat | comparator threshold runs of a mean pixel (2), a dim one (0) and a bright one (1) |
+| scene_10n_missed.dat | pixel 1 has no OFF threshold |
+| scene_no_reference.dat | the mean pixel has only an ON threshold and the others only OFF ones |
