@@ -101,9 +101,9 @@ xmpdl npd ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.5
 
 * POWER-ON PRESET
 * With vga low every Mp2 takes its clamp's whole current, and the column can rest there with no
-* photocurrent copy on avg. After power-up, four clamp-load units in series charge 2 pF for about
-* 0.25 ms; until then vga is held at vdd, every Mp2 is off and the photoreceptors settle. The
-* pull-down assist then brings vga to its working point.
+* photocurrent copy on avg. After power-up, four clamp-load units in series charge 2 pF, and until
+* por passes the pull-up's threshold (about 0.15 ms) vga is held at vdd, every Mp2 is off and the
+* photoreceptors settle. The pull-down assist then brings vga to its working point.
 xmpor1 por vbpr npor1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpor2 npor1 vbpr npor2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpor3 npor2 vbpr npor3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,12 +114,27 @@ xmporsink por ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * W/L 0.42/4: microamperes while por is low, picoamperes of leakage once it is at vdd
 xmpup vgadrive por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* VBPR START-UP
+* The supply ramp couples vbpr up to vdd through the gates of every clamp load and booster source,
+* about 10 pF over the array, and the 10 nA master alone takes some 0.9 ms to pull it down. Until
+* then por cannot charge. While por is low a limited sink adds to the master's current, so vbpr
+* falls quickly to a point where the loads carry a few times their current and por charges as
+* fast. The sink lets go at half por, and the master brings vbpr back to its working point.
+* long inverter: little crossbar current while por passes its threshold
+xmvip porb por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmvin porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W/L 0.42/4 switch: leaks picoamperes from vbpr once off
+xmvs vbpr porb nvs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 32 ib1 units, 80 nA: vbpr comes down in about 0.1 ms, and the loads carry at most about nine
+* times their current meanwhile
+xmvl nvs ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * RE-ARM
 * A vga far below its working point (vga at the bottom rail) starves every pixel, and the replica
 * follows the starved avg line up only as fast as that line charges, which took over 2 ms at tt.
 * Such a vga also makes the replica's Mp2 take its clamp's whole load current. A copy of that chain
 * then outweighs a copy of the clamp transistor and empties por, so the preset runs again as after
-* power-up. Once vga is lifted the copy stops, and por recharges at its own rate.
+* power-up. Once vga is lifted the copy stops, and por recharges as after power-up.
 * four Mp2 units in series, as the replica's: I_b1/16 at the working point
 xmrc1 rearm vga nrc1 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrc2 nrc1 vga nrc2 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
