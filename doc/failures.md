@@ -164,3 +164,64 @@ stretch row, now stops after its first two pairs of steps. Device bypass
 (`.option bypass=1`) cut a 10 us piece of the step bench from 40 s to 26 s, but the whole step
 bench at tt then gave a train of ON events every 8 us on pixels 0 to 2 and missed nine steps, so
 it is not used.
+
+## A bright pixel went blind, and the booster that fixed it
+
+A pixel at three times a 10 nA mean asks its clamp for 67.5 nA, and the fixed PMOS load gave about
+32 nA at tt (not the 40 nA its comment claimed: a single W/L 2/4 does not equal its four-unit
+series master). The clamp now has a booster. A copy of the clamp input sinks I_s of about 5.6 nA
+from a node that feeds an NMOS diode, and any shortfall is mirrored twelve times back onto vph. For
+a pixel near the mean the clamp input has more than I_s to spare and the booster sleeps, so the loop
+is the old single stage. What failed on the way:
+
+- A booster that was always awake (I_s = 10 nA, K = 8, a 10 nA load) had 16 degrees of margin at a
+  1 nA mean and -13 at 10 nA, because its internal nodes carried about 1 nA and their poles fell
+  under the loop crossing. The standing load stays so that the booster sleeps for mean pixels.
+- The copy of the input carries about 20 % less than the input itself, which sits at 1.6 V of V_DS
+  against the copy's few hundred millivolts. With I_s = 10 nA the booster woke half-way at a 10 nA
+  mean, with 20 degrees of margin there. I_s is now near 5.6 nA.
+- Awake with K = 12 and nothing else, the loop had -14, -5 and 21 degrees at 1.5, 2 and 3 times a
+  10 nA mean. A PMOS gate capacitor on the booster's node (W/L 16/10, about 1.4 pF) makes that node
+  the booster's dominant pole: 80, 73 and 54 degrees. Smaller gates (W/L 4/5 and 8/10) gave 24 and
+  41 degrees at three times the mean.
+- A pfet_01v8 of L = 32 um has no model bin. Two W/L 2/16 in series gave I_s = 4.2 nA and 41 to 46
+  degrees at three times the mean, under 45 at three corners; two W/L 2/12 give 5.6 nA.
+
+## A dim pixel's follower sink left saturation at fast
+
+At fast with a 1 nA mean a pixel at a tenth of it had vbuf at 37 mV, so the follower's sink left
+saturation and the ON threshold read 31 % above a mean pixel's. The follower is now ten W/L 4/1
+lvt units, whose V_GS is about 80 mV lower, and that pixel's vbuf is 114 mV. A pixel at a tenth of
+a 10 nA mean at fast still sits at 80 mV (57 mV after its down step), which is why the scene range
+stops at a tenth of the mean at fast.
+
+## The booster's gates held up the power-on preset
+
+The two W/L 2/12 booster sources of each pixel put about 10 pF of gate on the vbpr line over the
+64-pixel array. The supply ramp couples vbpr up to vdd, and its 10 nA master brought it to its
+working point only near 0.9 ms at slow. Until then every clamp load and the preset's charger were
+off, vga was released at about 1.0 ms instead of 0.25 ms, and the power-up run settled in 2.02 ms
+at slow with three crossings at fast. While por is low a switch now joins vbpr to an 80 nA sink
+(32 ib1 units), which brings vbpr down in about 0.1 ms and lets go at half por. The clamp loads
+carry at most about nine times their current meanwhile (19.5 uA of supply at slow, against 5.2 uA
+steady). Power-up settles in 0.90 to 1.09 ms with one crossing at every corner.
+
+## Noise at 10 pA
+
+The noise bench's estimate at 10 pA stays above the project's 1.0 % row. Three attempts, each run
+on the schematic at tt with the noise bench and, where kept or weighed, the step bench at slow_hot:
+
+1. The bias cell's avg mirror at four times its area (64 diode units against four mirror units):
+   its flicker noise reaches every pixel through vga and was a quarter of the noise power at vdiff
+   at 10 pA. The estimate fell from 1.62 % to 1.41 %. Kept.
+2. The differencing amplifier's load, the OFF comparator's load and the follower sink at twice
+   their area (two series units each, masters likewise), run before the clamp booster went in:
+   1.41 % to 1.38 % at 10 pA and 0.98 % to
+   0.95 % at 1 nA, latency 6.50 us at slow_hot. Not kept: these devices now carry a few percent of
+   the noise power, and each adds a device to every pixel.
+3. The clamp input and its booster copy at four times their area (W/L 4/2), with the booster in:
+   1.38 % to 1.23 % at 10 pA, but the photoreceptor slowed and the step bench's latency at slow_hot rose to 8.22 us,
+   over the 8 us limit. Not kept.
+
+At 10 pA the largest sources are now the clamp input's flicker and channel noise, the shot noise
+of Mp1, which the estimate doubles for the photodiode's own, and the clamp load.
