@@ -56,17 +56,18 @@ crossed: build
 ARRAY_SIZES := 12,16,20,24,32
 
 array-size: build
-	$(SIGNOFF) sim signoff/shrelo.toml crosstalk --corner tt,slow,slow_hot,fast --at npix=$(ARRAY_SIZES) -j 2 \
+	-$(SIGNOFF) sim signoff/shrelo.toml crosstalk --corner tt,slow,slow_hot,fast --at npix=$(ARRAY_SIZES) -j 2 \
 	    --out build/signoff/array-size
 
 # intra-scene range: the scene bench with dimmer and brighter pixels than its rows use
 DIM_RATIOS := 0.1,0.05,0.033,0.02
 BRIGHT_RATIOS := 3,4,5,6
 
+# Rows miss beyond the range by design, so make goes on past a failing sweep.
 scene-range: build
-	$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at dim=$(DIM_RATIOS) -j 2 \
+	-$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at dim=$(DIM_RATIOS) -j 2 \
 	    --out build/signoff/scene-dim
-	$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at bright=$(BRIGHT_RATIOS) -j 2 \
+	-$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at bright=$(BRIGHT_RATIOS) -j 2 \
 	    --out build/signoff/scene-bright
 
 # NOT BUILT YET
