@@ -92,20 +92,19 @@ shortest bench that shows it.
        photocurrent in Mp1 and Mp3. A fixed clamp load runs out, pd falls and a 20 % step on that
        pixel gives no event, while every bench lights all pixels alike.
      - serious
-     - The clamp load is 40 nA, which serves a pixel at 3.6 times a 1 nA mean. At a 10 nA mean the
-       pixel still goes blind. Two clamp loads that track the column mean were tried and taken out
-       (design failure notes, "A bright pixel goes blind at high light"). Still open, and listed.
-     - The project's row ``bright_pixel`` (bright bench: a pixel at three times the mean and a dim
-       one, each stepped 20 %, at 1 nA and 10 nA of mean light).
+     - Fixed with R9: the clamp's booster sources a bright pixel's demand (67.5 nA at three times
+       a 10 nA mean) and sleeps for pixels near the mean. Two earlier clamp loads that tracked the
+       column mean were taken out (design failure notes).
+     - The project's rows ``scene_threshold`` and ``scene_missed``.
    * - S2
      - Shot noise at 10 pA, sampled again at reset, could bring the threshold within a few sigma
        and fire events in constant light. No bench runs ``.noise``.
      - serious
      - A noise bench estimates the live and reset-sampled noise at vdiff from ``.noise`` and refers
-       it to contrast. It gives about 1.4 % rms at 10 pA and 1 nA, so a 5.2 % threshold stands 3.7
-       to 3.9 sigma clear. The noise hardly changes with light and nearly all of it lies below
-       100 kHz: its largest sources are the differencing amplifier's load and unit, the follower
-       and its sink, and the OFF comparator's devices. Still open, and listed.
+       it to contrast. At 1 nA and 10 nA it stays under 1.0 %; at 10 pA it does not, because the
+       clamp input, Mp1's shot noise and the clamp load dominate there. Three attempts are recorded
+       in the design failure notes ("Noise at 10 pA"); one of them, a larger avg mirror in the bias
+       cell, is kept. Still open, and listed.
      - The project's row ``noise_margin`` (noise bench, at most 1.0 %).
    * - S3
      - The allowed 3 mV residue on the floating node reaches vdiff 13 times larger and adds to the
