@@ -1,19 +1,19 @@
 * STEP STIMULUS
 * Paired 20 % steps with 50 ns edges on a base light of {base} nA: pixel 0 up and 1 down at 20 us,
-* 2 up and 3 down at 60 us, the reverse at 100 us and 140 us, and all four at once at 180 us. The
+* 2 up and 3 down at 50 us, the reverse at 80 us and 110 us, and all four at once at 140 us. The
 * deck's tstop ends the run after the steps that it needs.
 .csparam tstop={tstop}
 .include benches/column_bench.spice
 
-vl0 l0 0 pwl(0 {base} 20u {base} 20.05u {1.2*base} 100u {1.2*base} 100.05u {0.96*base}
-+ 180u {0.96*base} 180.05u {1.152*base})
-vl1 l1 0 pwl(0 {base} 20u {base} 20.05u {0.8*base} 100u {0.8*base} 100.05u {0.96*base}
-+ 180u {0.96*base} 180.05u {0.768*base})
+vl0 l0 0 pwl(0 {base} 20u {base} 20.05u {1.2*base} 80u {1.2*base} 80.05u {0.96*base}
++ 140u {0.96*base} 140.05u {1.152*base})
+vl1 l1 0 pwl(0 {base} 20u {base} 20.05u {0.8*base} 80u {0.8*base} 80.05u {0.96*base}
++ 140u {0.96*base} 140.05u {0.768*base})
+vl2 l2 0 pwl(0 {base} 50u {base} 50.05u {1.2*base} 110u {1.2*base} 110.05u {0.96*base}
++ 140u {0.96*base} 140.05u {1.152*base})
+vl3 l3 0 pwl(0 {base} 50u {base} 50.05u {0.8*base} 110u {0.8*base} 110.05u {0.96*base}
++ 140u {0.96*base} 140.05u {0.768*base})
 vlrest lrest 0 {base}
-vl2 l2 0 pwl(0 {base} 60u {base} 60.05u {1.2*base} 140u {1.2*base} 140.05u {0.96*base}
-+ 180u {0.96*base} 180.05u {1.152*base})
-vl3 l3 0 pwl(0 {base} 60u {base} 60.05u {0.8*base} 140u {0.8*base} 140.05u {0.96*base}
-+ 180u {0.96*base} 180.05u {0.768*base})
 
 .control
 set num_threads=1
