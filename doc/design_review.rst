@@ -68,8 +68,10 @@ Plan review
    * - R7
      - The 50 MHz clock forces about 1.1 million time points a simulated millisecond.
      - minor
-     - Clocked benches start from the operating point and run at most 0.42 ms clocked. Slow
-       ramps and settling run in benches without the readout.
+     - Clocked benches start from the operating point and run at most 0.34 ms clocked. Slow
+       ramps and settling run in benches without the readout. Since the clock comes through a kit
+       buffer (R13) a clocked microsecond costs three to five times as much, so the step and
+       threshold benches were shortened (design failure notes).
      - CI wall time, printed by ``.ci/run``.
 
 Second review of the plan

@@ -159,8 +159,11 @@ bench take 24 minutes at tt, against 4.6 minutes with the ideal clock (473 thous
 against 304 thousand, at three times the time a point). Without the readout-side buffer it took
 17 minutes, and 0.1 ns source edges into the bench buffer saved another fifth. The readout keeps
 its input gates on the request lines, where the pixels need the load, and takes clk, rst_n and
-ev_ready from the bench's kit buffers directly. The step bench at 10 nA, which feeds only the
-stretch row, now stops after its first two pairs of steps. Device bypass
+ev_ready from the bench's kit buffers directly. With the booster in the pixels the step bench still
+took about 20 minutes at fast, and the threshold bench twice that, so the clocked benches are
+shorter now: the step bench steps every 30 us (165 us in all), the threshold bench ramps 16 % each
+way over 160 us (335 us in all, the least span that the ramps may have), and the step bench at
+10 nA, which feeds only the stretch row, stops after its first two pairs of steps (70 us). Device bypass
 (`.option bypass=1`) cut a 10 us piece of the step bench from 40 s to 26 s, but the whole step
 bench at tt then gave a train of ON events every 8 us on pixels 0 to 2 and missed nine steps, so
 it is not used.
