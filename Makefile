@@ -46,7 +46,7 @@ check: test
 # crossed corners: the short benches of every block at the crossings of process, supply,
 # temperature and passives that the locked corners leave out
 CROSSED_CORNERS := ff_low_cold,ff_low_hot,ss_high_cold,sf,fs,ss_low_passives,ff_high_passives
-CROSSED_BENCHES := headroom loops settle crosstalk scene powerup light
+CROSSED_BENCHES := headroom loops settle crosstalk scene powerup light step10n
 
 crossed: build
 	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 2 \

@@ -195,3 +195,19 @@ outside what the benches drove then.
        and off line enters the readout through a kit buffer before its bridge, and no deck names
        a machine path (signoff supplies the kit cells; the smoke test fills in $PDK_ROOT).
      - The step bench and its latency, and the d_cosim smoke test.
+   * - R14
+     - The locked corners cross process with supply and temperature one way only.
+     - check
+     - Run once outside CI with ``make crossed`` (``signoff/crossed/crossed.toml``, schematic) at
+       ff with 1.62 V at 0 C and at 70 C, ss with 1.98 V at 0 C, sf and fs at 1.8 V and 27 C, ss
+       (1.62 V, 0 C) with low passives and ff (1.98 V, 70 C) with high passives. The headroom,
+       loops, crosstalk, scene and light benches ran before the vbpr start-up sink went into the
+       bias cell (it acts only while por is low), and settle, powerup and step10n (two pairs of
+       20 % steps at 10 nA through the readout) after it. Every row was met: headroom 161 mV at
+       least (ss, low passives), clamp, differencing and bias
+       loop margins of at least 78.0, 106.1 and 88.4 degrees, scene 17.0 % and no missed
+       threshold (ff, 1.62 V, 70 C), light 27.1 % (ss, low passives), settling 1.16 ms with at
+       most one crossing (ss, 1.98 V), no crosstalk or power-up event, and no bad event with a
+       latency of 4.0 to 4.7 us at 10 nA. Nothing failed, so no row was added. The mismatch,
+       threshold, step and idle benches were not run there.
+     - The runs above, recorded here; the locked corners stay as they are.
