@@ -5,62 +5,96 @@ signed event when its photocurrent moves by about 5 % contrast, within microseco
 A source-driven PMOS mirror scales the photocurrent into three stacked diode-connected
 nfet_01v8_lvt, a transimpedance preamplifier that raises the log gain about fourfold, so the
 switched-capacitor differencing stage reaches a 5 % threshold with C1/C2 = 12. A global bias cell
-holds the stack current at I_b1 = 10 nA over three decades of light. A SystemVerilog readout
-arbitrates the requests, reports address and sign, and resets the pixel; in simulation it runs inside
-ngspice through d_cosim and Verilator.
+serves an array of 64 pixels and holds their mean stack current at I_b1 = 10 nA over three decades
+of light. A SystemVerilog readout arbitrates the requests, reports address and sign, resets the
+pixel, and holds every pixel in reset for 3 ms after rst_n while the bias settles; in simulation it
+runs inside ngspice through d_cosim and Verilator.
 
 ```
              pd                 vph                     vbuf                     vdiff
  photodiode ----> photoreceptor ----> preamp -------------> diffamp ---------------> comparators --on/off--> readout
-  (bench)         Mp1, clamp,        Mp2 mirror,            C1 = 12 x 20 fF MIM,      ON: 1 unit,          synchronisers,
-                  Mp3 copy           3 x lvt stack,         C2 = 20 fF, PMOS amp,     OFF: 3 units,        fixed priority,
-                    |                follower               reset switch + dummies    inverters            pix_rst, 400 cycles
-                    | avg                ^ vga                     ^ rst <---------------------------------------'
-                    v                    |
-                  biascell: replica photoreceptor, replica Mp2 on a 4 pF averaging capacitor,
-                  V_G reference, bias masters, power-on preset of vga, pull-down assist
+  (bench)         Mp1, clamp with    Mp2 mirror,            C1 = 12 x 20 fF MIM,      ON: 1 unit,          synchronisers,
+                  booster, Mp3 copy  3 x lvt stack,         C2 = 20 fF, PMOS amp,     OFF: 3 units,        fixed priority,
+                    |                10-unit follower       reset switch + dummies    inverters            pix_rst 400 cycles,
+                    | avg                ^ vga                     ^ rst <-------------------------------  start-up hold
+                    v                    |                                                                 150000 cycles
+                  biascell (one for the 64-pixel array): replica photoreceptor, replica Mp2 on a 1.6 pF
+                  averaging capacitor, V_G reference, bias masters, power-on preset and its re-arm,
+                  current-mode pull-down assist, vbpr start-up sink
 ```
 
-The column in simulation has four pixels, the bias cell and the readout. Cells are hand-written
-SPICE subcircuits in `cells/`, one block a file; `pixel.spice`, `array.spice` and `column.spice` are
-the tops that the benches include.
+The column has four pixels and the readout; its avg, vga, vg and bias lines are ports that the
+array joins, and the bias cell is sized for an array of npix = 64 pixels (a parameter). Every bench
+simulates one column, the bias cell, and the other 60 pixels as one flat copy of the pixel with every
+device multiplied by 60, held in reset, with its own bench photodiode at the mean light
+(`benches/rest_pixel.spice`, written from `cells/` by `tools/rest_pixel.py`). Cells are hand-written
+SPICE subcircuits in `cells/`, one block a file; `pixel.spice`, `column_pixels.spice` and
+`column.spice` are the tops that the benches include.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/shrelo.toml` on 2026-12-19, on the
-schematic (the pixel is not drawn yet, so nothing is extracted), and is the worst value of its
-bench at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), slow_hot
-(ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C). The last three rows are the project's own.
+Every figure below is from one whole run of `.ci/run` on a clean clone on 2026-12-20 (the sign-off
+run of `signoff/shrelo.toml` inside it), on the schematic: the pixel is not drawn yet, so nothing is
+extracted. Each is the worst value of its bench at that corner, and for the thresholds the value
+with the least margin to 3 % or 8 %. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C),
+slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C). The rows from crosstalk down are the
+project's own. In that run the step bench at 10 nA gave no figure at slow, because its operating
+point did not converge; the slow figure of latency_stretch is from a separate `signoff sim` of that
+bench after the fix (a nodeset on the power-on preset, see the design failure notes).
 
 | row | figure | limit | tt | slow | slow_hot | fast | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function | step.bad_events | at most 0 | 0 | 0 | 0 | 0 | met |
-| threshold_on | threshold.on_pct (%) | 3 to 8 | 6.83 | 6.94 | 6.61 | 6.32 | met |
-| threshold_off | threshold.off_pct (%) | 3 to 8 | 6.66 | 6.71 | 5.22 | 6.08 | met |
-| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.79 | | | | met, stretch met |
-| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.51 | | | | met, stretch met |
-| light | light.dev_pct (%) | at most 30 | 21.2 | 27.4 | 18.3 | 18.7 | met |
-| latency | step.latency_us (us) | at most 8 | 5.72 | 5.78 | 6.42 | 5.66 | met |
-| latency_stretch | step10n.latency_us (us) | at most 3 | 4.62 | 4.80 | 5.48 | 4.60 | stretch missed |
-| settle | settle.ms (ms) | at most 2 | 1.57 | 1.79 | 1.81 | 1.40 | met |
+| function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met |
+| threshold_on | threshold.on_pct (%) | 3 to 8 | 6.95 | 7.41 | 6.40 | 4.80 | met |
+| threshold_off | threshold.off_pct (%) | 3 to 8 | 6.59 | 6.66 | 5.98 | 6.17 | met |
+| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.67 |  |  |  | met, stretch met |
+| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.51 |  |  |  | met, stretch met |
+| light | light.dev_pct (%) | at most 30 | 21.2 | 27.1 | 18.5 | 19.0 | met |
+| latency | step.latency_us (us) | at most 8 | 5.76 | 5.88 | 6.72 | 5.74 | met |
+| latency_stretch | step10n.latency_us (us) | at most 3 | 4.46 | 4.52 | 4.84 | 4.44 | stretch missed |
+| settle | settle.ms (ms) | at most 2 | 1.09 | 1.09 | 1.02 | 0.89 | met |
 | settle_ringing | settle.ringing (crossings) | at most 1 | 1 | 1 | 1 | 1 | met |
-| headroom | headroom.vsd_mv (mV) | at least 100 | 574 | 160 | 529 | 1084 | met |
-| supply | idle.pixel_na (nA) | at most 140 | 103.5 | | | | met |
-| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 81.2 | 78.8 | 83.6 | 83.7 | met |
-| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 107.8 | 108.2 | 110.4 | 107.8 | met |
-| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 89.1 | 89.4 | 88.8 | 88.5 | met |
-| model_agreement, model_threshold | model.* | | | | | | not built |
-| logic_bench, logic_reset | logic.* | | | | | | not built |
-| pnr_setup, pnr_hold, pnr_violations | pnr.* | | | | | | not built |
-| dark_current | light.dark_err_pct (%) | at most 10 | 0.00001 | 0.0001 | 0.00001 | 0.00001 | met |
-| bright_pixel | bright.missed (events) | at most 0 | 1 | 1 | 1 | 1 | missed at a 10 nA mean, met at 1 nA |
-| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.39 | 1.54 | 1.28 | 1.35 | missed |
+| headroom | headroom.vsd_mv (mV) | at least 100 | 575 | 161 | 534 | 1095 | met |
+| supply | idle.pixel_na (nA) | at most 140 | 83.2 |  |  |  | met |
+| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 80.7 | 78.4 | 82.9 | 83.0 | met |
+| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 108.7 | 108.9 | 111.5 | 108.8 | met |
+| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 88.7 | 89.1 | 88.4 | 88.4 | met |
+| model_agreement, model_threshold | model.* |  |  |  |  |  | not built |
+| logic_bench, logic_reset | logic.* |  |  |  |  |  | not built |
+| pnr_setup, pnr_hold, pnr_violations | pnr.* |  |  |  |  |  | not built |
+| crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met |
+| scene_threshold | scene.dev_pct (%) | at most 30 | 14.4 | 11.7 | 17.5 | 14.9 | met |
+| scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met |
+| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met |
+| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.38 | 1.55 | 1.23 | 1.33 | missed at 10 pA, listed |
 
 The step bench shows one event per 20 % step, of the right sign and address, through the
-transimpedance stack, the bias cell and the Verilator readout. The thresholds through the readout
-include about 0.5 % of ramp during the latency; the light bench, released during its ramps, reads
-5.2 % to 5.3 % at 1 nA at tt. Everything that is not met or not built is listed, with its reason, in
-`signoff/pending`.
+transimpedance stack, the bias cell and the Verilator readout, with the other 60 pixels of the
+array on the bias lines. The thresholds through the readout include about 0.6 % of ramp during the
+latency. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
+That whole `.ci/run` took 52 minutes on 8 cores (3121 s, with two other simulations running beside
+it for part of the time), against an aim of 30: the clocked benches now drive the 50 MHz clock
+through kit buffers and carry the rest of the array, and the threshold bench alone took about 45
+minutes at a corner.
+
+## Scenes, array size and start-up
+
+These figures come from records outside CI, on the schematic, on 2026-12-20. A pixel "works" when
+its ON and OFF thresholds on 25 % ramps are within 30 % of a mean pixel's and none is missed, at
+100 pA, 1 nA and 10 nA of mean light.
+
+| figure | value | run |
+|---|---|---|
+| dimmest pixel that works | a tenth of the mean at every corner; a twentieth at tt, slow and slow_hot (at most 22.3 % off), and at fast only at a 100 pA mean | `make scene-range` |
+| brightest pixel that works | three times the mean at every corner; six times at 100 pA and 1 nA means (at most 13 % off); four times a 10 nA mean misses, because the clamp's booster tops out near 67 nA | `make scene-range` |
+| smallest array per bias cell | 24 pixels: the crosstalk bench passes with 24 and 32 pixels at every corner, gives 3 events with 20 pixels at slow_hot and 6 with 16 pixels at every corner | `make array-size` |
+| start-up hold | 150000 cycles of 50 MHz (3 ms) after rst_n, against a worst power-up settling of 1.09 ms (tt and slow) | settle bench |
+
+The array-size and scene-range runs were made before the bias cell's vbpr start-up sink went in,
+which acts only while por is low and so does not touch these benches, which start from the
+operating point. A global change of light is adapted away after it has been reported, so every
+pixel then fires events of the opposite sign over the adaptation time (0.19 ms at tt, from the
+loops bench). That is the architecture's own behaviour; no bench here counts those events yet.
 
 ## Using it
 
@@ -72,25 +106,29 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | command | what it does |
 |---|---|
 | `make step` | the step bench at tt: paired 20 % steps at 1 nA through the readout, each event's sign, address and latency |
-| `make check` | builds the readout library, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | builds the readout library and the rest-of-array netlist, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make threshold` | the threshold bench at tt, the contrast at each ON and OFF event |
-| `make bench BENCH=light CORNER=slow_hot` | any bench at any corner |
+| `make bench BENCH=scene CORNER=slow_hot` | any bench at any corner |
 | `make test` | the extractor tests (pytest), the readout testbench (Icarus) and the d_cosim smoke test |
+| `make crossed` | the short benches of every block at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
+| `make array-size` | the crosstalk bench with 12 to 32 pixels per bias cell, outside CI |
+| `make scene-range` | the scene bench with dimmer and brighter pixels than its rows use, outside CI |
 
-`make check` is the test command; `.ci/run` installs what it uses and runs it. A whole `.ci/run` on a
-clean clone took 19 minutes on 8 cores (2026-12-19), most of it the 4-corner sign-off run.
+`make check` is the test command; `.ci/run` installs what it uses, runs it and prints its wall time.
+The clocked benches (step, step10n, threshold, idle) drive the 50 MHz clock through kit buffers and
+take 15 to 40 minutes a corner, so they set CI's length.
 
 ## Files
 
 | path | contents |
 |---|---|
-| `cells/` | one subcircuit a file: photoreceptor, preamp, diffamp, comparators, biascell, and the tops pixel, array, column, readout_io |
+| `cells/` | one subcircuit a file: photoreceptor, preamp, diffamp, comparators, biascell, and the tops pixel, column_pixels, column, readout_io |
 | `rtl/` | `readout.sv` and its d_cosim wrapper `readout_cosim.v`, with the make rules that build the Verilator library |
-| `benches/` | ngspice decks, one a question, and the bench photodiode and bias currents |
-| `tools/` | the event, threshold, latency, light and settling extractors |
+| `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`) |
+| `tools/` | the event, threshold, latency, light, settling, quiet-pixel and scene extractors, and the rest-of-array generator |
 | `tb/` | the readout's self-checking Icarus testbench |
-| `tests/` | extractor tests, `cases/` (generated traces and their generator), `cosim/` (d_cosim smoke test), `faults/` (planted faults) |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `tests/` | extractor and generator tests, `cases/` (generated traces and their generator), `cosim/` (d_cosim smoke test), `faults/` (planted faults) |
+| `signoff/` | the configuration, the copy of the locked limits, the pending list, and `crossed/` (crossed corners, outside CI) |
 | `doc/` | design review table and design failure notes |
 
 ## References

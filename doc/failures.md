@@ -228,3 +228,13 @@ on the schematic at tt with the noise bench and, where kept or weighed, the step
 
 At 10 pA the largest sources are now the clamp input's flicker and channel noise, the shot noise
 of Mp1, which the estimate doubles for the photodiode's own, and the clamp load.
+
+## The 10 nA step bench found no operating point at slow
+
+In the whole sign-off run the step bench at 10 nA at slow stopped before its first time point: gmin
+and source stepping failed, the transient operating point that ngspice falls back to finished, and
+the transient then gave "Too many iterations without convergence". The other clocked benches at
+slow converged, the step bench at 1 nA after one failed gmin stepping. The deck now sets a nodeset
+of vdd on the power-on preset's node, the state that the array has once it is powered; with it the
+first solve still fails, but the solve after the nodeset is released converges by true gmin
+stepping and the run goes on. Why the 10 nA column alone needs it was not found.
