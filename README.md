@@ -38,9 +38,7 @@ run of `signoff/shrelo.toml` inside it), on the schematic: the pixel is not draw
 extracted. Each is the worst value of its bench at that corner, and for the thresholds the value
 with the least margin to 3 % or 8 %. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C),
 slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C). The rows from crosstalk down are the
-project's own. In that run the step bench at 10 nA gave no figure at slow, because its operating
-point did not converge; the slow figure of latency_stretch is from a separate `signoff sim` of that
-bench after the fix (a nodeset on the power-on preset, see the design failure notes).
+project's own.
 
 | row | figure | limit | tt | slow | slow_hot | fast | status |
 |---|---|---|---|---|---|---|---|
@@ -72,10 +70,9 @@ The step bench shows one event per 20 % step, of the right sign and address, thr
 transimpedance stack, the bias cell and the Verilator readout, with the other 60 pixels of the
 array on the bias lines. The thresholds through the readout include about 0.6 % of ramp during the
 latency. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
-That whole `.ci/run` took 52 minutes on 8 cores (3121 s, with two other simulations running beside
-it for part of the time), against an aim of 30: the clocked benches now drive the 50 MHz clock
-through kit buffers and carry the rest of the array, and the threshold bench alone took about 45
-minutes at a corner.
+That whole `.ci/run` took 37 minutes on 8 cores (2233 s), against an aim of 30: the clocked
+benches now drive the 50 MHz clock through kit buffers and carry the rest of the array, and the
+threshold bench alone took about 35 minutes at a corner.
 
 ## Scenes, array size and start-up
 
