@@ -4,12 +4,35 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/shrelo.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all build step step10n threshold bench test check crossed array-size scene-range pixel model pnr clean
+.PHONY: all build layout step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
 
 all: build
 
-build: cosim benches/rest_pixel.spice
+build: cosim benches/rest_pixel.spice layout
+
+# PIXEL LAYOUT
+# The Magic script draws the pixel and its probe variant (the two loops left open) and writes both
+# as .mag and GDS. Magic exits 0 after a script error, so the script prints "layout done" last.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/pixel.mag build/layout/pixel_probe.mag build/layout/pixel.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/pixel.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > magic.log 2>&1 < /dev/null
+	@grep -q "^layout done" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+# drawing, DRC, LVS and extraction of the pixel, then every bench on its extraction
+pixel: build
+	$(SIGNOFF) run signoff/pixel.toml
+	$(SIGNOFF) run signoff/shrelo.toml --only spec
+
+# the layout plot of the datasheet
+plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/pixel.gds pixel doc/pixel_layout.png
 
 # the rest of the array in the benches, a flat copy of the pixel
 benches/rest_pixel.spice: tools/rest_pixel.py $(wildcard cells/*.spice)
@@ -71,7 +94,7 @@ scene-range: build
 	    --out build/signoff/scene-bright
 
 # NOT BUILT YET
-pixel model pnr:
+model pnr:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

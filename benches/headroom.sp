@@ -22,10 +22,10 @@ foreach level 0.01 1 10
   alterparam light=$level
   reset
   op
-  let vsd0 = v(xa.xp0.vph) - v(xa.xp0.xpa.vlog)
-  let vsd1 = v(xa.xp1.vph) - v(xa.xp1.xpa.vlog)
-  let vsd2 = v(xa.xp2.vph) - v(xa.xp2.xpa.vlog)
-  let vsd3 = v(xa.xp3.vph) - v(xa.xp3.xpa.vlog)
+  let vsd0 = v(xa.xp0.vph) - v(xa.xp0.xpa_vlog)
+  let vsd1 = v(xa.xp1.vph) - v(xa.xp1.xpa_vlog)
+  let vsd2 = v(xa.xp2.vph) - v(xa.xp2.xpa_vlog)
+  let vsd3 = v(xa.xp3.vph) - v(xa.xp3.xpa_vlog)
   let low = vsd0
   if vsd1 < low
     let low = vsd1
@@ -38,7 +38,7 @@ foreach level 0.01 1 10
   end
   let vsd_mv = 1000*low
   let vph = v(xa.xp0.vph)
-  let vlog = v(xa.xp0.xpa.vlog)
+  let vlog = v(xa.xp0.xpa_vlog)
   echo "light_na $level vph $&vph vlog $&vlog"
   echo "vsd_mv = $&vsd_mv"
 end

@@ -6,20 +6,14 @@ vdd vdd 0 {vdd}
 
 * PROBED PIXEL
 * Each probe is a series source (voltage injection) with a current source into its load side,
-* after Middlebrook's double injection; the deck sets one injection at a time.
+* after Middlebrook's double injection; the deck sets one injection at a time. The pixel is the
+* drawn variant with its two loops open: the clamp input (sense) apart from pd, and the
+* differencing amplifier's drain (amp) apart from vdiff.
+xp0 pd sense vdiff amp on off rsta vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 pixel_probe
 vprobe_pr sense pd dc 0 ac {prv}
 iprobe_pr 0 sense dc 0 ac {pri}
-xpr pd sense vph avg vg vbpr vdd 0 photoreceptor
-xpa vph vga vbuf vbsf vdd 0 preamp
-xda vbuf vdiff amp rsta vbdiff vdd 0 diffamp
 vprobe_df vdiff amp dc 0 ac {dfv}
 iprobe_df 0 vdiff dc 0 ac {dfi}
-xcp vdiff on off vbon vboff vdd 0 comparators
-cwph vph 0 4f
-cwbuf vbuf 0 3f
-cwdiff vdiff 0 3f
-cwon on 0 2f
-cwoff off 0 2f
 
 * OTHER PIXELS AND BIAS CELL
 xp1 pd1 on1 off1 rstb vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 pixel
