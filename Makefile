@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
+.PHONY: all build layout pixel-figures step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
 
 all: build
 
@@ -24,11 +24,19 @@ $(LAYOUT) &: layout/pixel.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > magic.log 2>&1 < /dev/null
 	@grep -q "^layout done" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^pixel pitch" build/layout/magic.log
 
 # drawing, DRC, LVS and extraction of the pixel, then every bench on its extraction
 pixel: build
 	$(SIGNOFF) run signoff/pixel.toml
+	@$(MAKE) --no-print-directory pixel-figures
 	$(SIGNOFF) run signoff/shrelo.toml --only spec
+
+# the drawn pixel's size and wiring capacitance, from the layout log and the pixel's sign-off report
+pixel-figures:
+	@grep "^pixel pitch" build/layout/magic.log
+	@$(PYTHON) -c 'import json; f = json.load(open("build/signoff/pixel/report.json"))["figures"]; \
+	    print("pixel area %.1f um2, wiring capacitance %.1f fF (extracted)" % (f["pixel.area_um2"], f["pixel.wiring_fF"]))'
 
 # the layout plot of the datasheet
 plot: layout
@@ -63,6 +71,7 @@ check: test
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory pixel-figures || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # RECORDS OUTSIDE CI

@@ -12,13 +12,14 @@ xbb ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
 xrest pdrest onrest offrest 0 vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 rest_pixel count={npix-4}
 xpdrest pdrest lrest 0 photodiode m={npix-4}
 
-* ESTIMATED ARRAY LINE LOADS
-* plain capacitors: the bias and avg lines of the array past the other pixels, about 8 fF a pixel
-cwavgr avg 0 {8e-15*(npix-4)}
-cwvgar vga 0 {8e-15*(npix-4)}
-cwvgr vg 0 {8e-15*(npix-4)}
-cwbprr vbpr 0 {8e-15*(npix-4)}
-cwbsfr vbsf 0 {8e-15*(npix-4)}
-cwbdiffr vbdiff 0 {8e-15*(npix-4)}
-cwbonr vbon 0 {8e-15*(npix-4)}
-cwboffr vboff 0 {8e-15*(npix-4)}
+* ARRAY LINE LOADS
+* plain capacitors: each line's capacitance in one drawn pixel, from its extraction in the
+* pixel's sign-off (coupling to the neighbouring tracks lumped to ground), times the other pixels
+cwavgr avg 0 {18.3e-15*(npix-4)}
+cwvgar vga 0 {15.1e-15*(npix-4)}
+cwvgr vg 0 {19.7e-15*(npix-4)}
+cwbprr vbpr 0 {25.0e-15*(npix-4)}
+cwbsfr vbsf 0 {15.7e-15*(npix-4)}
+cwbdiffr vbdiff 0 {16.7e-15*(npix-4)}
+cwbonr vbon 0 {14.8e-15*(npix-4)}
+cwboffr vboff 0 {16.3e-15*(npix-4)}

@@ -23,14 +23,6 @@ xb avg vga vgadrive vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon ibo
 + npix={npix}
 vprobe_bs vga vgadrive dc 0 ac {bsv}
 iprobe_bs 0 vga dc 0 ac {bsi}
-cwavg avg 0 32f
-cwvga vga 0 32f
-cwvg vg 0 32f
-cwbpr vbpr 0 32f
-cwbsf vbsf 0 32f
-cwbdiff vbdiff 0 32f
-cwbon vbon 0 32f
-cwboff vboff 0 32f
 
 * LIGHT AND RESET
 * every pixel at one level; the probed pixel's reset switch is open, the others are held in reset

@@ -4,15 +4,4 @@ xp0 pd0 on0 off0 rst0 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
 xp1 pd1 on1 off1 rst1 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
 xp2 pd2 on2 off2 rst2 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
 xp3 pd3 on3 off3 rst3 vg vga vbpr vbsf vbdiff vbon vboff avg vdd vss pixel
-
-* ESTIMATED LINE LOADS
-* plain capacitors: the bias and avg lines past four 40 um pixels, about 0.2 fF/um
-cwavg avg vss 32f
-cwvga vga vss 32f
-cwvg vg vss 32f
-cwbpr vbpr vss 32f
-cwbsf vbsf vss 32f
-cwbdiff vbdiff vss 32f
-cwbon vbon vss 32f
-cwboff vboff vss 32f
 .ends

@@ -612,26 +612,27 @@ proc draw_diffamp {} {
     # comparator gates on vdiff
     rect li [expr {$ux(1) + 0.25}] 3.40 [expr {$ux(3) + 1.93}] 3.57
     foreach i {3 5} {
-        set xg [expr {$ux($i) + 1.08}]
-        diffamp_up $xg 3.485 li m2
-        rect m1 [expr {$xg - 0.13}] 2.07 [expr {$xg + 0.13}] 3.645
-        diffamp_up $xg 2.23 m1 m2
+        diffamp_up [expr {$ux($i) + 1.08}] 3.485 li m2
     }
     rect m2 [expr {$ux(3) + 0.92}] 3.355 10.78 3.615
     rect m2 10.5 3.355 10.78 9.66
+    rect m2 [expr {$ux(5) + 0.95}] 3.355 [expr {$ux(5) + 1.21}] 4.5
     name vdiff m2 10.64 6.0
 
     # ROW TRACKS
-    # onx on T1, vdiff on T2, offx on T3, running east over the row to the loads
+    # onx and offx run east over the row to the loads. vdiff runs above the row, 1.26 from
+    # them: beside them it coupled 4.5 fF to the comparators' outputs, which their gain
+    # turned into a Miller load that slowed every event by 2.3 us.
     set t1 1.76
-    set t2 2.23
     set t3 2.81
+    set tv 4.2
     diffamp_up [expr {$ux(2) + 2.01}] $t1 m1 m2
-    diffamp_up [expr {$ux(4) + 2.01}] $t2 m1 m2
     foreach i {1 3 5} { diffamp_up [expr {$ux($i) + 2.01}] $t3 m1 m2 }
     rect m2 [expr {$ux(2) + 1.85}] [expr {$t1 - 0.13}] 26.44 [expr {$t1 + 0.13}]
-    rect m2 [expr {$ux(3) + 0.92}] [expr {$t2 - 0.13}] 24.605 [expr {$t2 + 0.13}]
     rect m2 [expr {$ux(1) + 1.85}] [expr {$t3 - 0.13}] 29.04 [expr {$t3 + 0.13}]
+    rect m2 10.5 $tv 24.63 [expr {$tv + 0.3}]
+    rect m1 [expr {$ux(4) + 1.88}] 3.1 [expr {$ux(4) + 2.14}] 4.51
+    via12 [expr {$ux(4) + 1.88}] 4.22
     name onx m2 14.0 $t1
     name offx m2 14.0 $t3
 
@@ -660,11 +661,12 @@ proc draw_diffamp {} {
     rect m3 [expr {$xf - 0.19}] 3.25 [expr {$xf + 0.19}] 3.89
     rect m4 [expr {$xf - 0.19}] 3.51 [expr {$xf + 0.19}] 5.44
 
-    # vdiff side of the switch down to T2
-    foreach xc {19.41 19.90 22.10} {
-        rect m1 [expr {$xc + 0.04}] 2.07 [expr {$xc + 0.30}] $ys
-        diffamp_up [expr {$xc + 0.17}] $t2 m1 m2
-    }
+    # vdiff side of the switch up to the vdiff track, through the well tap
+    rect m1 19.94 3.57 20.20 3.90
+    via12 19.5 3.93
+    rect m2 19.47 3.93 19.79 4.5
+    rect m1 22.14 3.99 22.40 4.51
+    via12 22.14 4.22
 
     # rstb pads of both dummies on one bar, rst pad of the switch apart
     set yp [lindex $pd 1]
@@ -747,17 +749,17 @@ proc draw_diffamp {} {
     rect m1 31.83 0.96 32.09 5.87
     name vss m1 31.96 3.5
 
-    # vdiff from xload and offx from xoffn down to their row tracks
+    # vdiff from xload and offx from xoffn down to their tracks, 2.4 apart
     diffamp_up 23.62 6.2 m1 m2
     rect m2 23.46 6.07 24.63 6.33
     diffamp_up 24.465 6.2 m2 m3
-    rect m3 24.30 2.065 24.63 6.365
-    diffamp_up 24.465 $t2 m2 m3
+    rect m3 24.30 4.1 24.63 6.365
+    via23 24.325 4.21
     diffamp_up 23.62 11.2 m1 m2
-    rect m2 23.46 11.07 25.28 11.33
-    diffamp_up 25.115 11.2 m2 m3
-    rect m3 24.95 2.645 25.28 11.365
-    diffamp_up 25.115 $t3 m2 m3
+    rect m2 23.46 11.07 27.33 11.33
+    diffamp_up 27.165 11.2 m2 m3
+    rect m3 27.0 2.645 27.33 11.365
+    diffamp_up 27.165 $t3 m2 m3
 
     # gate contacts for vbdiff and vboff
     diffamp_up 31.0 5.485 li m2
@@ -778,23 +780,25 @@ proc draw_diffamp {} {
 # PIXEL
 # The three bands stack from the photodiode up. Every port leaves its band on a metal2 stub at
 # x = 33, and the channel on the right joins it to a vertical metal3 track. The bias lines and
-# supplies run the whole height, so pixels abut into a column.
+# supplies run the whole height, so pixels abut into a column; rst, on and off belong to one
+# pixel and run from their stubs to the top edge, and vph and vbuf between their two bands.
+# The switching lines sit at the far right behind vss, because rst beside avg coupled 5 fF
+# into the array's mean and upset every pixel at low light.
 set band_height {photoreceptor 15.0 preamp 18.1 diffamp 18.65}
 set band_stubs {
     photoreceptor {vdd 0.88 vss 1.85 vbpr 2.85 vg 11.97 avg 12.75 vph 13.5}
     preamp {vdd 10.96 vss 11.85 vbuf 13.08 vbsf 14.55 vga 15.59 vph 16.79}
     diffamp {rst 0.75 vss 1.5 off 2.25 on 3.1 vdd 4.12 vbon 4.85 vbdiff 5.72 vbuf 13.75 vboff 15.06}
 }
-set global_tracks {vdd vss vg vga vbpr vbsf vbdiff vbon vboff avg rst}
-set output_tracks {on off}
-set local_tracks {vph vbuf}
+set tracks {vg vga vbpr vbsf vbdiff vbon vboff avg vph vbuf vss rst vdd on off}
+set global_tracks {vg vga vbpr vbsf vbdiff vbon vboff avg vss vdd}
+set output_tracks {rst on off}
 set channel_x 33.6
 set track_pitch 0.65
 
 proc track_x {net} {
-    global global_tracks output_tracks local_tracks channel_x track_pitch
-    set index [lsearch [concat $global_tracks $output_tracks $local_tracks] $net]
-    return [expr {$channel_x + $track_pitch * $index}]
+    global tracks channel_x track_pitch
+    return [expr {$channel_x + $track_pitch * [lsearch $tracks $net]}]
 }
 
 proc draw_pixel {} {
@@ -823,7 +827,6 @@ proc draw_pixel {} {
     }
 
     # TRACKS
-    # outputs run from their stubs to the top edge, vph and vbuf between their two bands
     foreach net $global_tracks {
         set xt [track_x $net]
         rect m3 $xt 0.0 [expr {$xt + 0.3}] $y
@@ -848,8 +851,8 @@ proc pixel_pins {height} {
 
 # PIXEL AND ITS PROBE VARIANT
 # The probe variant opens both loops. The metal1 bar from Mp1's drains is cut before the clamp
-# gates, which keep the photodiode pad as sense. The amplifier's and its load's drains (amp) leave
-# the vdiff track and join on a metal2 jumper of their own.
+# gates, which keep the photodiode pad as sense. The amplifier's and its load's drains (amp)
+# leave the vdiff track and join on a metal3 lane of their own over the row's output tracks.
 proc cut {layer x1 y1 x2 y2 args} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     erase $layer
@@ -862,7 +865,7 @@ pixel_pins $height
 pin pd m2 10.7 10.2 11.3 11.8
 save pixel
 gds write pixel
-puts [format "pixel width %.2f height %.2f" [expr {[track_x vbuf] + 0.3 + 0.7}] $height]
+puts [format "pixel pitch %.2f um wide, %.2f um high" [expr {[track_x off] + 0.3 + 0.7}] $height]
 
 load pixel_probe -force
 draw_pixel
@@ -873,14 +876,14 @@ pin sense m2 10.7 10.2 11.3 11.8
 
 set ox 0.0
 set oy [expr {15.0 + 18.1}]
-cut via1 12.55 [expr {$oy + 2.05}] 12.87 [expr {$oy + 2.40}] m1 m2
-cut via2 24.325 [expr {$oy + 2.09}] 24.605 [expr {$oy + 2.37}] m2 m3
-rect m1 12.58 3.1 12.84 4.51
-via12 12.58 4.22
-rect m2 12.55 4.2 24.63 4.5
-via23 24.325 4.21
-pin amp m2 16.0 4.2 16.4 4.5
-pin vdiff m2 14.0 2.10 14.3 2.36
+cut via1 12.58 [expr {$oy + 4.22}] 12.84 [expr {$oy + 4.48}] m1 m2
+cut via2 24.325 [expr {$oy + 4.21}] 24.605 [expr {$oy + 4.49}] m2 m3
+via12 12.58 2.12
+via23 12.57 2.11
+rect m3 12.545 2.1 24.63 2.4
+rect m3 24.30 2.1 24.63 4.1
+pin amp m3 16.0 2.1 16.4 2.4
+pin vdiff m2 16.0 4.2 16.4 4.5
 set oy 0.0
 save pixel_probe
 

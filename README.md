@@ -93,6 +93,38 @@ operating point. A global change of light is adapted away after it has been repo
 pixel then fires events of the opposite sign over the adaptation time (0.19 ms at tt, from the
 loops bench). That is the architecture's own behaviour; no bench here counts those events yet.
 
+## Layout
+
+The pixel is drawn by one Magic script, `layout/pixel.tcl`, which paints every device from a few
+primitives (a fingered MOS, taps, vias, a MIM unit) and writes `build/layout/pixel.mag` and its
+GDS; `make layout` runs it and `make pixel` draws, checks and reruns every bench on the extraction.
+The pixel is 43.70 um wide and 51.75 um high, in three bands over the photodiode's corner:
+
+- Photoreceptor, bottom. The photodiode's 10 um x 10 um square (x and y from 0.7 to 10.7 um) is
+  kept free of every layer, and pd is a port on a metal2 pad at its edge. Mp1 and Mp3 share an
+  n-well tied to vph; the clamp input and its booster copy sit next to the square, so pd's wire is
+  about 5 um long.
+- Preamplifier, middle. The three stack transistors share one diffusion as twelve fingers of W 12,
+  in the order n1 n2 n3 n3 n2 n1 twice, with p-taps on both sides. The follower's ten fingers sit in
+  an isolated p-well on vbuf inside a deep n-well, ringed by an n-well on vdd. Mp2 has its own
+  n-well on vph.
+- Differencing amplifier and comparators, top. C1 and C2 are a 5 x 3 array of unit MIM capacitors
+  at one pitch: C2 in the centre on its own metal3 island, C1's twelve units around it, and two
+  dummies at the ends of the middle row. The amplifier's and the comparators' PMOS units are one
+  row of seven (dummy, OFF, ON, OFF, amplifier, OFF, dummy), with the amplifier under C2. The reset
+  switch and its two dummies have their own n-well on vdiff; only the switch's and one dummy's
+  minimum diffusion touch the floating node, and the rst, rstb, on and off wires stay at least
+  2 um from its wiring.
+
+Every port leaves its band on a metal2 stub and climbs to a vertical metal3 track in a channel on
+the right; the bias lines and supplies run the whole height, so pixels abut into a column. A probe
+variant (`pixel_probe`) is the same drawing with the two loops opened, for the loop-gain bench.
+Two MIM dummies do not give every unit the same neighbours; a full ring would need a 7 x 5 array.
+
+![drawn pixel](doc/pixel_layout.png)
+
+The plot is made from the GDS by `make plot` (`tools/plot_layout.py`, KLayout's Python module).
+
 ## Using it
 
 The sign-off tool `signoff` (installed on the machine, see `signoff help`) is a tool this project
@@ -103,8 +135,11 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | command | what it does |
 |---|---|
 | `make step` | the step bench at tt: paired 20 % steps at 1 nA through the readout, each event's sign, address and latency |
-| `make check` | builds the readout library and the rest-of-array netlist, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | builds the readout library, the rest-of-array netlist and the layout, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints the pixel's figures and `signoff/pending` |
 | `make threshold` | the threshold bench at tt, the contrast at each ON and OFF event |
+| `make pixel` | draws the pixel, runs `signoff/pixel.toml` (DRC, LVS, extraction, the pixel's supply current), prints its area, pitch and wiring capacitance, and reruns every bench of `signoff/shrelo.toml` on the extraction |
+| `make layout` | draws the pixel and its probe variant into `build/layout/` |
+| `make plot` | redraws `doc/pixel_layout.png` from the GDS |
 | `make bench BENCH=scene CORNER=slow_hot` | any bench at any corner |
 | `make test` | the extractor tests (pytest), the readout testbench (Icarus) and the d_cosim smoke test |
 | `make crossed` | the short benches of every block at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
@@ -119,14 +154,15 @@ take 15 to 40 minutes a corner, so they set CI's length.
 
 | path | contents |
 |---|---|
-| `cells/` | one subcircuit a file: photoreceptor, preamp, diffamp, comparators, biascell, and the tops pixel, column_pixels, column, readout_io |
+| `cells/` | one subcircuit a file: photoreceptor, preamp, diffamp, comparators, biascell, and the tops pixel, pixel_probe, column_pixels, column, readout_io |
+| `layout/` | the Magic script that draws the pixel and its probe variant |
 | `rtl/` | `readout.sv` and its d_cosim wrapper `readout_cosim.v`, with the make rules that build the Verilator library |
 | `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`) |
-| `tools/` | the event, threshold, latency, light, settling, quiet-pixel and scene extractors, and the rest-of-array generator |
+| `tools/` | the event, threshold, latency, light, settling, quiet-pixel and scene extractors, the rest-of-array generator and the layout plot |
 | `tb/` | the readout's self-checking Icarus testbench |
 | `tests/` | extractor and generator tests, `cases/` (generated traces and their generator), `cosim/` (d_cosim smoke test), `faults/` (planted faults) |
-| `signoff/` | the configuration, the copy of the locked limits, the pending list, and `crossed/` (crossed corners, outside CI) |
-| `doc/` | design review table and design failure notes |
+| `signoff/` | the column's configuration (`shrelo.toml`), the drawn pixel's (`pixel.toml`), the copy of the locked limits, the pending list, and `crossed/` (crossed corners, outside CI) |
+| `doc/` | design review table, design failure notes and the layout plot |
 
 ## References
 

@@ -238,3 +238,45 @@ slow converged, the step bench at 1 nA after one failed gmin stepping. The deck 
 of vdd on the power-on preset's node, the state that the array has once it is powered; with it the
 first solve still fails, but the solve after the nodeset is released converges by true gmin
 stepping and the run goes on. Why the 10 nA column alone needs it was not found.
+
+## The probe variant's jumper broke the MIM spacing rule
+
+The loop-gain bench needs the drawn pixel with both loops open. In its probe variant the
+differencing amplifier's drain and its load's drain (amp) leave the vdiff track and join on a
+jumper of their own. Cutting only the amplifier's via left the load's drain on vdiff, and LVS
+against the probe schematic reported one nfet_01v8 source/drain on vdiff that belonged to amp.
+The first jumper ran on metal3 0.74 um under the MIM array, where Magic asks for 1.34 um between a
+mimcap and unrelated metal3 (capm.11) and KLayout for 1.2 um (capm.2b). The jumper now runs on
+metal2 and climbs to the load's metal3 riser by one via, and both views pass DRC and LVS.
+
+## A port primitive named port called itself
+
+The layout script's first labelling primitive was called `port`, which hides Magic's own `port`
+command, so its `port make` recursed and Magic stopped with "wrong # args". It is now `pin`.
+
+## The photodiode stub ran over the booster capacitor
+
+The photoreceptor band first carried pd to the right edge on a 22 um metal2 stub, like every
+other port, and that stub crossed the booster's 16/10 gate capacitor (node boost) and the metal1
+drops of four nets. On the 10 pA node every femtofarad of coupling counts, so the stub was dropped:
+pd is a port on the pad at the photodiode keep-out alone.
+
+## The reset line beside the mean line upset every pixel at low light
+
+On the first extraction the light bench lost its events at 10 pA at tt and slow, and at 100 pA
+the OFF threshold fell to 1 % at slow_hot and below zero at fast (light.dev_pct 300 % and 149 %).
+The channel's rst track ran the whole pixel height next to the avg track, 0.35 um apart, and
+coupled 5.15 fF into it. Every reset pulse kicked the array's mean line, the bias cell moved vga,
+and at low light, where the photoreceptors and the avg diode recover slowly, the kick showed as a
+common drift toward OFF. rst, on and off now run only from their stubs to the top edge, at the far
+right of the channel behind the vss track. rst couples 0.4 fF to vph and nothing to avg, and the
+light bench on the new extraction gives 20.8 % at tt and 20.0 % at slow_hot.
+
+## vdiff beside the comparators' outputs slowed every event
+
+On the same extraction the latency at 1 nA rose from 5.76 us (schematic) to 8.06 us at tt and
+8.24 us at slow_hot, over the 8 us limit. The differencing band ran vdiff on a metal2 track between
+the onx and offx tracks, about 15 um long, which coupled 1.77 fF to onx and 2.76 fF to offx. The
+comparators' gain turns that into a Miller load on vdiff, which the amplifier's 10 nA load current
+has to slew. vdiff now runs above the PMOS row, 1.26 um from the output tracks, the xload riser
+and the offx riser are 2.4 um apart, and the couplings are 0.24 fF and 1.21 fF.
