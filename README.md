@@ -24,12 +24,14 @@ runs inside ngspice through d_cosim and Verilator.
 ```
 
 The column has four pixels and the readout; its avg, vga, vg and bias lines are ports that the
-array joins, and the bias cell is sized for an array of npix = 64 pixels (a parameter). Every bench
-simulates one column, the bias cell, and the other 60 pixels as one flat copy of the pixel with every
-device multiplied by 60, held in reset, with its own bench photodiode at the mean light
-(`benches/rest_pixel.spice`, written from `cells/` by `tools/rest_pixel.py`). Cells are hand-written
-SPICE subcircuits in `cells/`, one block a file; `pixel.spice`, `column_pixels.spice` and
-`column.spice` are the tops that the benches include.
+array joins, and the bias cell is sized for an array of npix = 64 pixels (a parameter). The pixel is
+drawn, and every bench simulates its extraction: one column of four extracted pixels, the bias cell
+(schematic), and the other 60 pixels as one flat copy of the schematic pixel with every device
+multiplied by 60, held in reset, with its own bench photodiode at the mean light
+(`benches/rest_pixel.spice`, written from `cells/` by `tools/rest_pixel.py`) and, on each bias line,
+60 times that line's capacitance in the extracted pixel. Cells are hand-written SPICE subcircuits
+in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is checked against),
+`column_pixels.spice` and `column.spice` are the tops that the benches include.
 
 ## Results
 

@@ -280,3 +280,14 @@ the onx and offx tracks, about 15 um long, which coupled 1.77 fF to onx and 2.76
 comparators' gain turns that into a Miller load on vdiff, which the amplifier's 10 nA load current
 has to slew. vdiff now runs above the PMOS row, 1.26 um from the output tracks, the xload riser
 and the offx riser are 2.4 um apart, and the couplings are 0.24 fF and 1.21 fF.
+
+That brought the latency at tt to 7.36 us, still 1.6 us over the schematic, with OFF events 1 us
+slower than ON. Runs of the 10 nA step at slow_hot on copies of the extraction with one node's
+capacitors removed showed where the time goes: vdiff's 12.7 fF of wiring 0.7 us, vbuf's 0.2 us,
+the floating node's 0.1 to 0.2 us, vlog's 0.1 us, vph's nothing. The OFF comparator's output alone
+carries 8.1 fF of wiring, about three times its devices' own, because its load and inverter sit
+at the far end of the band. The amplifier's load current and the two comparator load currents are
+now twice their first values, with their ratios and so the thresholds kept: the 10 nA step at
+slow_hot went from 6.24 us to 4.78 us (5.30 us at 1.5 times), the light bench's thresholds moved
+by less than 0.1 %, the differencing loop's margin rose to 123 degrees, and the supply at tt is
+118.9 nA against 140.
