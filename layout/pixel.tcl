@@ -347,13 +347,13 @@ proc preamp_strap {x w yc yg l side} {
     }
 }
 
-# tap strip along y, the counterpart of tap
-proc preamp_vtap {kind x y1 y2} {
+# tap strip along y, the counterpart of tap; the ring's sides keep their contacts clear of its ends
+proc preamp_vtap {kind x y1 y2 {contact_inset 0.12} {li_inset 0.04}} {
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
     rect $d $x $y1 [expr {$x + 0.41}] $y2
-    rect $c [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + 0.29}] [expr {$y2 - 0.12}]
-    rect li [expr {$x + 0.12}] [expr {$y1 + 0.04}] [expr {$x + 0.29}] [expr {$y2 - 0.04}]
-    rect mcon [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + 0.29}] [expr {$y2 - 0.12}]
+    rect $c [expr {$x + 0.12}] [expr {$y1 + $contact_inset}] [expr {$x + 0.29}] [expr {$y2 - $contact_inset}]
+    rect li [expr {$x + 0.12}] [expr {$y1 + $li_inset}] [expr {$x + 0.29}] [expr {$y2 - $li_inset}]
+    rect mcon [expr {$x + 0.12}] [expr {$y1 + $contact_inset}] [expr {$x + 0.29}] [expr {$y2 - $contact_inset}]
     rect m1 [expr {$x + 0.06}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
 }
 
@@ -362,12 +362,7 @@ proc preamp_ring {kind x1 y1 x2 y2} {
     tap $kind $x1 $y1 $x2
     tap $kind $x1 [expr {$y2 - 0.41}] $x2
     foreach x [list $x1 [expr {$x2 - 0.41}]] {
-        if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-        rect $d $x $y1 [expr {$x + 0.41}] $y2
-        rect $c [expr {$x + 0.12}] [expr {$y1 + 0.53}] [expr {$x + 0.29}] [expr {$y2 - 0.53}]
-        rect mcon [expr {$x + 0.12}] [expr {$y1 + 0.53}] [expr {$x + 0.29}] [expr {$y2 - 0.53}]
-        rect li [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + 0.29}] [expr {$y2 - 0.12}]
-        rect m1 [expr {$x + 0.06}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
+        preamp_vtap $kind $x $y1 $y2 0.53 0.12
     }
 }
 
@@ -479,8 +474,6 @@ proc draw_preamp {} {
 }
 
 # DIFFAMP AND COMPARATOR BAND
-
-# HELPERS
 
 # contacts stacked from li (or m1, m2, m3) up to m1 .. m4, centred on (x, y)
 proc diffamp_up {x y from to} {
