@@ -35,50 +35,63 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 
 ## Results
 
-Every figure below is from one whole run of `.ci/run` on a clean clone on 2026-12-20 (the sign-off
-run of `signoff/shrelo.toml` inside it), on the schematic: the pixel is not drawn yet, so nothing is
-extracted. Each is the worst value of its bench at that corner, and for the thresholds the value
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 73a0451 on
+2026-12-20, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
+inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
+extracted probe variant in the loop bench, and the bias cell, the rest of the array and the
+readout's kit cells from their SPICE netlists, since only the pixel is drawn. signoff therefore
+words every row "met on the schematic"; each run folder's `cells.spice` begins with "pixel,
+extracted by Magic". The last column is the same row's worst figure in the previous whole run,
+on the schematic pixel, with the amplifier and comparator load currents at half their present
+values. Each figure is the worst of its bench at that corner, and for the thresholds the value
 with the least margin to 3 % or 8 %. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C),
 slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C). The rows from crosstalk down are the
 project's own.
 
-| row | figure | limit | tt | slow | slow_hot | fast | status |
-|---|---|---|---|---|---|---|---|
-| function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met |
-| threshold_on | threshold.on_pct (%) | 3 to 8 | 6.95 | 7.41 | 6.40 | 4.80 | met |
-| threshold_off | threshold.off_pct (%) | 3 to 8 | 6.59 | 6.66 | 5.98 | 6.17 | met |
-| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.67 |  |  |  | met, stretch met |
-| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.51 |  |  |  | met, stretch met |
-| light | light.dev_pct (%) | at most 30 | 21.2 | 27.1 | 18.5 | 19.0 | met |
-| latency | step.latency_us (us) | at most 8 | 5.76 | 5.88 | 6.72 | 5.74 | met |
-| latency_stretch | step10n.latency_us (us) | at most 3 | 4.46 | 4.52 | 4.84 | 4.44 | stretch missed |
-| settle | settle.ms (ms) | at most 2 | 1.09 | 1.09 | 1.02 | 0.89 | met |
-| settle_ringing | settle.ringing (crossings) | at most 1 | 1 | 1 | 1 | 1 | met |
-| headroom | headroom.vsd_mv (mV) | at least 100 | 575 | 161 | 534 | 1095 | met |
-| supply | idle.pixel_na (nA) | at most 140 | 83.2 |  |  |  | met |
-| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 80.7 | 78.4 | 82.9 | 83.0 | met |
-| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 108.7 | 108.9 | 111.5 | 108.8 | met |
-| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 88.7 | 89.1 | 88.4 | 88.4 | met |
-| model_agreement, model_threshold | model.* |  |  |  |  |  | not built |
-| logic_bench, logic_reset | logic.* |  |  |  |  |  | not built |
-| pnr_setup, pnr_hold, pnr_violations | pnr.* |  |  |  |  |  | not built |
-| crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met |
-| scene_threshold | scene.dev_pct (%) | at most 30 | 14.4 | 11.7 | 17.5 | 14.9 | met |
-| scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met |
-| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met |
-| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.38 | 1.55 | 1.23 | 1.33 | missed at 10 pA, listed |
+| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | schematic, worst |
+|---|---|---|---|---|---|---|---|---|
+| function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
+| threshold_on | threshold.on_pct (%) | 3 to 8 | not run | 7.76 | not run | not run | met at slow; three corners timed out | 7.41 |
+| threshold_off | threshold.off_pct (%) | 3 to 8 | not run | 6.57 | not run | not run | met at slow; three corners timed out | 5.98 |
+| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.61 |  |  |  | met, stretch met | 0.67 |
+| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.47 |  |  |  | met, stretch met | 0.51 |
+| light | light.dev_pct (%) | at most 30 | 21.1 | 29.5 | 20.9 | 22.5 | met | 27.1 |
+| latency | step.latency_us (us) | at most 8 | 5.54 | 5.44 | 6.12 | 5.72 | met | 6.72 |
+| latency_stretch | step10n.latency_us (us) | at most 3 | 4.42 | 4.32 | 4.78 | 4.58 | stretch missed | 4.84 |
+| settle | settle.ms (ms) | at most 2 | 1.07 | 1.20 | 1.12 | 1.07 | met | 1.09 |
+| settle_ringing | settle.ringing (crossings) | at most 1 | 1 | 1 | 1 | 1 | met | 1 |
+| headroom | headroom.vsd_mv (mV) | at least 100 | 574 | 159 | 529 | 1092 | met | 161 |
+| supply | idle.pixel_na (nA) | at most 140 | 118.9 |  |  |  | met | 83.2 |
+| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 77.3 | 74.3 | 80.3 | 80.5 | met | 78.4 |
+| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 123.2 | 123.9 | 128.5 | 123.2 | met | 108.7 |
+| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 88.9 | 89.1 | 88.5 | 88.5 | met | 88.4 |
+| model_agreement, model_threshold | model.* |  |  |  |  |  | not built |  |
+| logic_bench, logic_reset | logic.* |  |  |  |  |  | not built |  |
+| pnr_setup, pnr_hold, pnr_violations | pnr.* |  |  |  |  |  | not built |  |
+| crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
+| scene_threshold | scene.dev_pct (%) | at most 30 | 14.9 | 12.6 | 17.2 | 20.2 | met | 17.5 |
+| scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
+| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
+| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.44 | 1.64 | 1.32 | 1.42 | missed at 10 pA, listed | 1.55 |
+
+The threshold bench ran into the 90-minute time-out at tt, slow_hot and fast:
+the clocked benches on four extracted pixels take about twice as long as on the schematic (the
+drawn pixel has 84 devices against the schematic's 50, because fingers and units are separate
+instances), and under a whole run the threshold bench needs about 95 minutes a corner. The
+clocked benches now have a 150-minute time-out, which no whole run has used yet. That whole
+`.ci/run` took 91 minutes on 8 cores (5486 s) and ended SIGNOFF FAIL on the time-outs alone,
+against an aim of 30 minutes. The drawn pixel's own configuration, `signoff/pixel.toml`, passed
+in the same run: zero DRC errors in Magic and KLayout, an LVS match, the planted layout fault
+caught by LVS, and the pixel's own supply current of 116.3 nA at tt.
 
 The step bench shows one event per 20 % step, of the right sign and address, through the
 transimpedance stack, the bias cell and the Verilator readout, with the other 60 pixels of the
 array on the bias lines. The thresholds through the readout include about 0.6 % of ramp during the
 latency. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
-That whole `.ci/run` took 37 minutes on 8 cores (2233 s), against an aim of 30: the clocked
-benches now drive the 50 MHz clock through kit buffers and carry the rest of the array, and the
-threshold bench alone took about 35 minutes at a corner.
 
 ## Scenes, array size and start-up
 
-These figures come from records outside CI, on the schematic, on 2026-12-20. A pixel "works" when
+These figures come from records outside CI, on the schematic pixel before it was drawn, on 2026-12-20. A pixel "works" when
 its ON and OFF thresholds on 25 % ramps are within 30 % of a mean pixel's and none is missed, at
 100 pA, 1 nA and 10 nA of mean light.
 
@@ -119,9 +132,13 @@ The pixel is 43.70 um wide and 51.75 um high, in three bands over the photodiode
   2 um from its wiring.
 
 Every port leaves its band on a metal2 stub and climbs to a vertical metal3 track in a channel on
-the right; the bias lines and supplies run the whole height, so pixels abut into a column. A probe
-variant (`pixel_probe`) is the same drawing with the two loops opened, for the loop-gain bench.
-Two MIM dummies do not give every unit the same neighbours; a full ring would need a 7 x 5 array.
+the right. The bias lines and supplies run the whole height, so pixels abut into a column; the
+pixel's own rst, on and off run from their stubs to the top edge, at the far right behind the vss
+track, away from avg. vdiff runs above the PMOS row, clear of the comparator output tracks. A probe
+variant (`pixel_probe`) is the same drawing with the two loops opened, for the loop-gain bench; its
+amp node joins the two drains on a metal3 lane over the comparator output tracks, which the pixel
+does not have. Two MIM dummies do not give every unit the same neighbours; a full ring would need
+a 7 x 5 array. The extraction finds 305.7 fF of wiring capacitance in the pixel (`make pixel`).
 
 ![drawn pixel](doc/pixel_layout.png)
 

@@ -291,3 +291,32 @@ now twice their first values, with their ratios and so the thresholds kept: the 
 slow_hot went from 6.24 us to 4.78 us (5.30 us at 1.5 times), the light bench's thresholds moved
 by less than 0.1 %, the differencing loop's margin rose to 123 degrees, and the supply at tt is
 118.9 nA against 140.
+
+## The threshold bench outgrew its time-out on the extraction
+
+In the whole clean-clone run on commit 73a0451 the threshold bench passed 90 minutes at tt,
+slow_hot and fast and was stopped; only slow finished (ON 7.76 %, OFF 6.57 %). On four extracted
+pixels every clocked bench takes about twice as long as on the schematic: the step bench took
+47 minutes a corner with the whole run on the machine. Fingers and units are separate instances
+in the extraction, so a pixel has 84 devices to evaluate against the schematic's 50 (the stack's
+twelve fingers against three devices, the follower's ten against one). KLU in place of the
+sparse solver saved only 8 % on an 8 us run of the step bench. The clocked benches now have a
+150-minute time-out, which no whole run has used yet, and the run takes about 95 minutes against
+the aim of 30. Merging parallel fingers in the extracted netlist, or a shorter threshold bench
+that keeps its 16 % ramps, are the two ways left to shorten it.
+
+## Rows that moved on the extraction
+
+Against the last whole run on the schematic pixel (worst corner each):
+
+| row | schematic | extracted | why |
+|---|---|---|---|
+| latency | 6.72 us | 6.12 us | twice the load currents, after the wiring had added 1.6 us |
+| light | 27.1 % | 29.5 % (slow) | at 10 pA the ON threshold rises from 6.02 % to 7.80 %; the extraction adds 3.4 fF on pd and 20 fF on vph, 0.86 fF of it between them across the clamp (which one matters was not isolated by a run) |
+| threshold_on | 7.41 % | 7.76 % (slow) | the floating node's 2.2 fF to vdiff adds to C2, about 10 %, and so lowers the gain (an estimate, not isolated by a run) |
+| pm_diffamp | 108.7 deg | 123.2 deg | twice the amplifier current |
+| supply | 83.2 nA | 118.9 nA | twice the amplifier and comparator load currents |
+| noise_margin | 1.55 % | 1.64 % (slow, 10 pA) | not isolated by a run |
+
+Headroom (161 mV to 159 mV), settling, the other loop margins, crosstalk, scenes and power-up
+moved by a few percent or not at all.
