@@ -868,7 +868,7 @@ pin pd m1 4.0 11.52 4.4 11.84
 pin sense m2 10.7 10.2 11.3 11.8
 
 set ox 0.0
-set oy [expr {15.0 + 18.1}]
+set oy [expr {[dict get $band_height photoreceptor] + [dict get $band_height preamp]}]
 cut via1 12.58 [expr {$oy + 4.22}] 12.84 [expr {$oy + 4.48}] m1 m2
 cut via2 24.325 [expr {$oy + 4.21}] 24.605 [expr {$oy + 4.49}] m2 m3
 via12 12.58 2.12
