@@ -6,11 +6,11 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout pixel-figures step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
+.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
 
 all: build
 
-build: cosim benches/rest_pixel.spice layout
+build: cosim benches/rest_pixel.spice layout merged
 
 # PIXEL LAYOUT
 # The Magic script draws the pixel and its probe variant (the two loops left open) and writes both
@@ -25,6 +25,18 @@ $(LAYOUT) &: layout/pixel.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > magic.log 2>&1 < /dev/null
 	@grep -q "^layout done" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "^pixel pitch" build/layout/magic.log
+
+# The netlists that the benches simulate: Magic's extraction through signoff (the two variables
+# blanked so that it writes its own), then the parallel units merged by tools/merge_parallel.py.
+MERGED := build/merged/pixel.spice build/merged/pixel_probe.spice
+
+merged: $(MERGED)
+
+$(MERGED) &: $(LAYOUT) tools/merge_parallel.py $(wildcard cells/*.spice)
+	$(SIGNOFF) extract $(CONFIG) pixel pixel_probe -D pixel_netlist= -D probe_netlist=
+	mkdir -p build/merged
+	$(PYTHON) tools/merge_parallel.py build/extracted/pixel.spice build/merged/pixel.spice
+	$(PYTHON) tools/merge_parallel.py build/extracted/pixel_probe.spice build/merged/pixel_probe.spice
 
 # drawing, DRC, LVS and extraction of the pixel, then every bench on its extraction
 pixel: build

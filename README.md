@@ -25,7 +25,10 @@ runs inside ngspice through d_cosim and Verilator.
 
 The column has four pixels and the readout; its avg, vga, vg and bias lines are ports that the
 array joins, and the bias cell is sized for an array of npix = 64 pixels (a parameter). The pixel is
-drawn, and every bench simulates its extraction: one column of four extracted pixels, the bias cell
+drawn, and every bench simulates its extraction: Magic's extraction through signoff with its
+parallel fingers and units merged into one instance each by `tools/merge_parallel.py` (`make
+merged`: 39 instances instead of 84, with every junction area, net and capacitor kept, and matched
+against the schematic by signoff's LVS). A bench holds one column of four extracted pixels, the bias cell
 (schematic), and the other 60 pixels as one flat copy of the schematic pixel with every device
 multiplied by 60, held in reset, with its own bench photodiode at the mean light
 (`benches/rest_pixel.spice`, written from `cells/` by `tools/rest_pixel.py`) and, on each bias line,
@@ -158,6 +161,7 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | `make threshold` | the threshold bench at tt, the contrast at each ON and OFF event |
 | `make pixel` | draws the pixel, runs `signoff/pixel.toml` (DRC, LVS, extraction, the pixel's supply current), prints its area, pitch and wiring capacitance, and reruns every bench of `signoff/shrelo.toml` on the extraction |
 | `make layout` | draws the pixel and its probe variant into `build/layout/` |
+| `make merged` | extracts both through signoff and merges their parallel units into `build/merged/`, the netlists that the benches simulate |
 | `make plot` | redraws `doc/pixel_layout.png` from the GDS |
 | `make bench BENCH=scene CORNER=slow_hot` | any bench at any corner |
 | `make test` | the extractor tests (pytest), the readout testbench (Icarus) and the d_cosim smoke test |
@@ -167,7 +171,7 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 
 `make check` is the test command; `.ci/run` installs what it uses, runs it and prints its wall time.
 The clocked benches (step, step10n, threshold, idle) drive the 50 MHz clock through kit buffers and
-take 15 to 40 minutes a corner, so they set CI's length.
+take 10 to 30 minutes a corner with eight simulations on the machine, so they set CI's length.
 
 ## Files
 
@@ -177,7 +181,7 @@ take 15 to 40 minutes a corner, so they set CI's length.
 | `layout/` | the Magic script that draws the pixel and its probe variant |
 | `rtl/` | `readout.sv` and its d_cosim wrapper `readout_cosim.v`, with the make rules that build the Verilator library |
 | `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`) |
-| `tools/` | the event, threshold, latency, light, settling, quiet-pixel and scene extractors, the rest-of-array generator and the layout plot |
+| `tools/` | the event, threshold, latency, light, settling, quiet-pixel and scene extractors, the rest-of-array generator, the parallel-unit merge of the extraction and the layout plot |
 | `tb/` | the readout's self-checking Icarus testbench |
 | `tests/` | extractor and generator tests, `cases/` (generated traces and their generator), `cosim/` (d_cosim smoke test), `faults/` (planted faults) |
 | `signoff/` | the column's configuration (`shrelo.toml`), the drawn pixel's (`pixel.toml`), the copy of the locked limits, the pending list, and `crossed/` (crossed corners, outside CI) |

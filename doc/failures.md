@@ -305,6 +305,21 @@ sparse solver saved only 8 % on an 8 us run of the step bench. The clocked bench
 the aim of 30. Merging parallel fingers in the extracted netlist, or a shorter threshold bench
 that keeps its 16 % ramps, are the two ways left to shorten it.
 
+Fix: the benches now simulate Magic's extraction with its parallel units merged
+(`tools/merge_parallel.py`, `make merged`): 39 instances instead of 84, with the same junction
+areas, nets and capacitors, and signoff's LVS matches it against the schematic. The clocked decks
+also select KLU. Runs of the first 20 us of the threshold deck at tt, one at a time on the same
+machine, all with 40,836 time points: Magic's netlist with the sparse solver 213 s, the merged
+netlist with the sparse solver 121 s, the merged netlist with KLU 81 s. (The earlier 8 % for KLU
+was on an 8 us step-bench run on Magic's netlist and was not repeated.) KLU has no noise
+analysis in ngspice, so it is set in `benches/column_bench.spice` and not for every bench. With
+eight simulations sharing the machine, `signoff sim` of the threshold bench at the four corners
+took 28 minutes and of step and step10n 20 minutes, against about 95 and 47 minutes before, and
+gave the same figures where both ran: step latency 5.54 / 5.44 / 6.12 / 5.72 us and step10n
+4.42 / 4.32 / 4.78 / 4.58 us at tt / slow / slow_hot / fast, threshold at slow ON 7.76 % and OFF
+6.57 %. The threshold rows at the three other corners, first measured in that run: ON 7.41 %,
+6.82 %, 6.57 % and OFF 6.51 %, 6.14 %, 6.22 % at tt, slow_hot and fast.
+
 ## Rows that moved on the extraction
 
 Against the last whole run on the schematic pixel (worst corner each):

@@ -32,3 +32,7 @@ and commit the result. The test `test_cases_match_their_generator` fails when a 
 | scene_1n.dat, scene_10n.dat | comparator threshold runs of a mean pixel (2), a dim one (0) and a bright one (1) |
 | scene_10n_missed.dat | pixel 1 has no OFF threshold |
 | scene_no_reference.dat | the mean pixel has only an ON threshold and the others only OFF ones |
+
+`merge_fingers.spice` is hand-written, not generated: a small netlist in the form of Magic's
+extraction through signoff, with fingers in both drain-source orders, MIM units with both plate
+orders, a dummy and wiring capacitors, for `tests/test_merge_parallel.py`.
