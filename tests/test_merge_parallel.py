@@ -24,6 +24,7 @@ def test_fingers_merge_with_junctions_kept():
     assert len(wide) == 1
     p = params(wide[0])
     assert p["m"] == "3"
+    assert p["mult"] == "3"  # the kit's mismatch scales with 1/sqrt(mult)
     # drain a, source b: drain areas 2 + 1 + 1, source areas 1 + 1 + 3, each over three units
     assert float(p["ad"]) * 3 == pytest.approx(4)
     assert float(p["as"]) * 3 == pytest.approx(5)
@@ -37,6 +38,8 @@ def test_mim_units_keep_their_plate_order():
     out = merge_parallel.merge(CASE.read_text(), "case")
     mims = [l for l in devices(out) if "cap_mim" in l]
     assert sorted(l.split()[1] + l.split()[2] + params(l).get("m", "1") for l in mims) == ["ab3", "ba1"]
+    for line in mims:
+        assert params(line).get("mult") == params(line).get("m")
 
 
 def test_other_lines_are_copied():

@@ -11,6 +11,10 @@ time there. Parallel units are merged as LVS merges them:
   instance, so the total junction area and perimeter on every net is kept exactly;
 - MIM units with the same plates in the same order and the same W and L become one with m.
 
+A merged instance carries both m and mult. ngspice multiplies the kit subcircuit by m, and the kit's
+mismatch terms divide by sqrt(w * l * mult), so the merged device draws the mismatch of the mean of
+its units, as the separate units of the extraction do; with m alone it would draw one unit's.
+
 Every other line (the coupling and wiring capacitors, the header, the ports) is copied unchanged,
 so the netlist keeps all of Magic's capacitance and its net names. A device line that is not one of
 these two forms stops the tool with an error, as does a netlist with no subcircuit.
@@ -81,7 +85,7 @@ def merge_subckt(body):
     merged = []
     for key, e in groups.items():
         m = e["m"]
-        mult = " m=%d" % m if m > 1 else ""
+        mult = " mult=%d m=%d" % (m, m) if m > 1 else ""
         if key[0] == "mos":
             _, d, g, s, b, model, w, l = key
             merged.append("%s %s %s %s %s %s ad=%s pd=%s as=%s ps=%s w=%s l=%s%s" % (

@@ -335,3 +335,16 @@ Against the last whole run on the schematic pixel (worst corner each):
 
 Headroom (161 mV to 159 mV), settling, the other loop margins, crosstalk, scenes and power-up
 moved by a few percent or not at all.
+
+## The merged extraction drew one unit's mismatch for a whole device
+
+The first merged netlist gave each merged device m alone. ngspice multiplies the kit subcircuit by
+m, but the kit's mismatch terms divide by sqrt(w * l * mult), and mult stayed 1, so a device of
+four fingers drew the mismatch of one finger instead of the mean of four. The whole clean-clone
+run on commit bfa8e24 gave sigma 0.80 % (ON) and 0.56 % (OFF) at tt, against 0.61 % and 0.47 % on
+Magic's unmerged extraction in the run on 73a0451; every other figure of the two runs that was
+compared (step, step10n, threshold at slow) was equal. Fix: a merged instance carries mult as well
+as m. `signoff sim` of the mismatch bench at tt then gave 0.77 % (ON) and 0.45 % (OFF). The ON
+sigma rests mostly on single devices that the merge leaves alone (the ON comparator's input, the
+amplifier's input, C2), and each of these figures is a 30-sample sigma, whose own standard
+error is about 13 %; the run that separates the seed-to-seed spread from the netlists was not made.
