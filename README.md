@@ -38,14 +38,14 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 73a0451 on
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 1496e41 on
 2026-12-20, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
 inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
 extracted probe variant in the loop bench, and the bias cell, the rest of the array and the
 readout's kit cells from their SPICE netlists, since only the pixel is drawn. signoff therefore
 words every row "met on the schematic"; each run folder's `cells.spice` begins with "pixel,
-extracted by Magic". The last column is the same row's worst figure in the previous whole run,
-on the schematic pixel, with the amplifier and comparator load currents at half their present
+extracted by the project" (Magic's extraction with its parallel units merged). The last column
+is the same row's worst figure in the previous whole run, on the schematic pixel, with the amplifier and comparator load currents at half their present
 values. Each figure is the worst of its bench at that corner, and for the thresholds the value
 with the least margin to 3 % or 8 %. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C),
 slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C). The rows from crosstalk down are the
@@ -54,11 +54,11 @@ project's own.
 | row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | schematic, worst |
 |---|---|---|---|---|---|---|---|---|
 | function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| threshold_on | threshold.on_pct (%) | 3 to 8 | not run | 7.76 | not run | not run | met at slow; three corners timed out | 7.41 |
-| threshold_off | threshold.off_pct (%) | 3 to 8 | not run | 6.57 | not run | not run | met at slow; three corners timed out | 5.98 |
-| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.61 |  |  |  | met, stretch met | 0.67 |
-| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.47 |  |  |  | met, stretch met | 0.51 |
-| light | light.dev_pct (%) | at most 30 | 21.1 | 29.5 | 20.9 | 22.5 | met | 27.1 |
+| threshold_on | threshold.on_pct (%) | 3 to 8 | 7.41 | 7.76 | 6.82 | 6.57 | met | 7.41 |
+| threshold_off | threshold.off_pct (%) | 3 to 8 | 6.51 | 6.57 | 6.14 | 6.22 | met | 5.98 |
+| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.77 |  |  |  | met, stretch met | 0.67 |
+| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.45 |  |  |  | met, stretch met | 0.51 |
+| light | light.dev_pct (%) | at most 30 | 21.2 | 29.5 | 20.9 | 22.5 | met | 27.1 |
 | latency | step.latency_us (us) | at most 8 | 5.54 | 5.44 | 6.12 | 5.72 | met | 6.72 |
 | latency_stretch | step10n.latency_us (us) | at most 3 | 4.42 | 4.32 | 4.78 | 4.58 | stretch missed | 4.84 |
 | settle | settle.ms (ms) | at most 2 | 1.07 | 1.20 | 1.12 | 1.07 | met | 1.09 |
@@ -72,20 +72,19 @@ project's own.
 | logic_bench, logic_reset | logic.* |  |  |  |  |  | not built |  |
 | pnr_setup, pnr_hold, pnr_violations | pnr.* |  |  |  |  |  | not built |  |
 | crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| scene_threshold | scene.dev_pct (%) | at most 30 | 14.9 | 12.6 | 17.2 | 20.2 | met | 17.5 |
+| scene_threshold | scene.dev_pct (%) | at most 30 | 14.9 | 12.7 | 17.1 | 20.2 | met | 17.5 |
 | scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
 | powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
 | noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.44 | 1.64 | 1.32 | 1.42 | missed at 10 pA, listed | 1.55 |
 
-The threshold bench ran into the 90-minute time-out at tt, slow_hot and fast:
-the clocked benches on four extracted pixels take about twice as long as on the schematic (the
-drawn pixel has 84 devices against the schematic's 50, because fingers and units are separate
-instances), and under a whole run the threshold bench needs about 95 minutes a corner. The
-clocked benches now have a 150-minute time-out, which no whole run has used yet. That whole
-`.ci/run` took 91 minutes on 8 cores (5486 s) and ended SIGNOFF FAIL on the time-outs alone,
-against an aim of 30 minutes. The drawn pixel's own configuration, `signoff/pixel.toml`, passed
-in the same run: zero DRC errors in Magic and KLayout, an LVS match, the planted layout fault
-caught by LVS, and the pixel's own supply current of 116.3 nA at tt.
+That whole `.ci/run` took 1590 s (26.5 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
+everything that failed is on the pending list (the noise row and the parts not built yet). The
+threshold bench was the longest, 21 to 25 minutes a corner with the run sharing the machine. An
+earlier whole run, on 73a0451 with Magic's unmerged extraction and the sparse solver, took 91
+minutes and timed out in the threshold bench at three corners (failure note "The threshold
+bench outgrew its time-out on the extraction"). The drawn pixel's own configuration,
+`signoff/pixel.toml`, passed in the same run: zero DRC errors in Magic and KLayout, an LVS match,
+the planted layout fault caught by LVS, and the pixel's own supply current of 116.3 nA at tt.
 
 The step bench shows one event per 20 % step, of the right sign and address, through the
 transimpedance stack, the bias cell and the Verilator readout, with the other 60 pixels of the

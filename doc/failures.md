@@ -318,7 +318,8 @@ took 28 minutes and of step and step10n 20 minutes, against about 95 and 47 minu
 gave the same figures where both ran: step latency 5.54 / 5.44 / 6.12 / 5.72 us and step10n
 4.42 / 4.32 / 4.78 / 4.58 us at tt / slow / slow_hot / fast, threshold at slow ON 7.76 % and OFF
 6.57 %. The threshold rows at the three other corners, first measured in that run: ON 7.41 %,
-6.82 %, 6.57 % and OFF 6.51 %, 6.14 %, 6.22 % at tt, slow_hot and fast.
+6.82 %, 6.57 % and OFF 6.51 %, 6.14 %, 6.22 % at tt, slow_hot and fast. The whole clean-clone
+`.ci/run` on commit 1496e41 then took 1590 s and gave the same threshold figures.
 
 ## Rows that moved on the extraction
 
