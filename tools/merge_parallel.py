@@ -1,9 +1,9 @@
 """Merge the parallel devices of an extracted pixel into one instance each.
 
 Magic extracts every drawn finger and every unit capacitor as its own instance, so the pixel's
-extraction holds 84 device instances where its schematic holds 38 with m. Each instance is a kit
-subcircuit that ngspice evaluates at every time point, and the clocked benches spend most of their
-time there. Parallel units are merged as LVS merges them:
+extraction holds 84 device instances, and 39 once its parallel units are merged. Each instance is
+a kit subcircuit that ngspice evaluates at every time point, and the clocked benches spend most of
+their time there. Parallel units are merged as LVS merges them:
 
 - transistors with the same model, W, L, gate and bulk, and the same pair of source/drain nets in
   either order, become one instance with m = the number of units. Each unit's ad, as, pd and ps
