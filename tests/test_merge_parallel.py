@@ -65,6 +65,11 @@ def test_unexpected_parameter_fails():
         merge_parallel.merge(CASE.read_text().replace("w=2 l=1", "w=2 l=1 nf=2", 1), "case")
 
 
+def test_continuation_line_fails():
+    with pytest.raises(ValueError, match="continuation line"):
+        merge_parallel.merge(CASE.read_text().replace(" w=2 l=1", "\n+ w=2 l=1", 1), "case")
+
+
 def test_no_subcircuit_fails():
     with pytest.raises(ValueError, match="no subcircuit"):
         merge_parallel.merge("* nothing\n", "case")

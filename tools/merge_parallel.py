@@ -17,7 +17,8 @@ its units, as the separate units of the extraction do; with m alone it would dra
 
 Every other line (the coupling and wiring capacitors, the header, the ports) is copied unchanged,
 so the netlist keeps all of Magic's capacitance and its net names. A device line that is not one of
-these two forms stops the tool with an error, as does a netlist with no subcircuit.
+these two forms stops the tool with an error, as does a continuation line or a netlist with no
+subcircuit.
 
     python3 tools/merge_parallel.py IN.spice OUT.spice
 """
@@ -116,6 +117,9 @@ def merge(text, src):
             out.extend(merge_subckt(body))
             out.append(line)
             body = None
+        elif line.startswith("+"):
+            # devices are written back in a new order, which would part a continuation from its line
+            raise ValueError("continuation line: " + line)
         elif body is not None:
             body.append(line)
         else:
