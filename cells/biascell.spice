@@ -4,13 +4,18 @@
 * V_G REFERENCE
 * V_G is set so that a pixel at 0.6 nA sits at V_ph = vdd - V_GS(lvt at ibg), at every corner; the
 * three decades of light then span V_ph from about 0.16 V below that point to 0.12 V above it (tt).
-* W/L 4/1 lvt diode, body tied to source in its own p-well: about 0.3 V below vdd at 20 nA
-xmgn vdd vdd ibg ibg sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sixteen of Mp1's units, diode-connected at I_b1/4: Mp1's current density at 0.6 nA, and enough
-* current to pull the vg line back after the Mp1 gates of the whole array couple a V_ph step into it
-xmg1 vg vg ibg ibg sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one ib1 unit: I_b1/4
-xmgs vg ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three W/L 4/1 lvt diodes, body tied to source in their own p-well: about 0.3 V below vdd at
+* 20 nA a diode (ibg plus the reference branch below)
+xmgn vdd vdd ibg ibg sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The array's Mp1 and Mp3 gates couple about 5 pF from the pixels' V_ph into vg, so a global
+* light step dips vg, every V_ph undershoots with it, and the pixels' Mp2 gates carry that into vga.
+* The reference therefore runs at 4 I_b1 and the line has its own capacitor.
+* 256 Mp1 units, diode-connected at 4 I_b1: Mp1's current density at 0.6 nA
+xmg1 vg vg ibg ibg sky130_fd_pr__pfet_01v8 w=8 l=1 m=256 ad=1.36 as=1.36 pd=8.34 ps=8.34
+* sixteen ib1 units: 4 I_b1
+xmgs vg ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10 pF: holds the dip of a tenfold global step to about 25 mV (tt)
+xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * BIAS MASTERS
 * Each bench current enters a diode-connected master; a short poly strap joins the master to its line.
@@ -52,7 +57,7 @@ xmrep pdr avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.5
 
 * REPLICA PHOTORECEPTOR
 * the pixel's own devices, so vphr is a pixel's V_ph at the mean light
-xmp1r pdr vg vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1r pdr vg vphr vphr sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=1.36 as=1.36 pd=8.34 ps=8.34
 xmncr vphr pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmplr vphr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -67,37 +72,33 @@ xmsupd pdr start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1
 
 * REPLICA OF MP2 AND AVERAGING CAPACITOR
 * The replica's drain is its own port, vgadrive, joined to vga by the array, so that a bench can break the loop.
-* four Mp2 units in series carry I_b1/16 at Mp2's current density, so a pixel at the mean light carries I_b1
-xmpc1 vgadrive vga npc1 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc2 npc1 vga npc2 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc3 npc2 vga npc3 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc4 npc3 vga vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* four ib1 units in series: I_b1/16
-xmsc1 vgadrive ib1 nsc1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsc2 nsc1 ib1 nsc2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsc3 nsc2 ib1 nsc3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsc4 nsc3 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.6 pF, with about 1.2 pF of Mp2 gates and line from a 64-pixel array: tau = C n U_T 16 / I_b1,
-* about 0.19 ms at tt (loop crossing near 840 Hz) and independent of light
-xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=40 l=20
+* two Mp2 units carry I_b1/2, so a pixel's four at the mean light carry I_b1
+xmpc vgadrive vga vphr vphr sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=1.36 as=1.36 pd=8.34 ps=8.34
+* two ib1 units: I_b1/2
+xmsc vgadrive ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 12 pF. The Mp2 gates of a 64-pixel array couple about 4 pF from the pixels' V_ph into vga, and
+* with that alone a global light step carried vga past its new working point and back. With this
+* capacitor vga moves about a quarter of a V_ph step at once and the loop does the rest from one
+* side. tau = C n U_T 2 / I_b1 is about 0.14 ms at tt and 0.17 ms at slow_hot, independent of light.
+xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
 * PULL-DOWN ASSIST
-* The sink alone slews vga down at only I_b1/16. A copy of the replica at eight times its current
-* works against a quarter of I_b1, and any shortfall, once vga is more than n U_T ln 2 above its
-* working point, is mirrored and multiplied into a limited pull-down. The error is a current, so the
-* pull-down fades out as vga nears the threshold instead of switching off late.
-* two units in parallel: eight times the replica's current at the working point
-xmdc nerr vga vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one ib1 unit: I_b1/4
-xmda nerr ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sink alone slews vga down at only I_b1/2. A copy of four Mp2 units (I_b1 at the working
+* point) works against half of I_b1, and any shortfall, once vga is more than n U_T ln 2 above
+* its working point, is mirrored and multiplied into a limited pull-down. The error is a current, so
+* the pull-down fades out as vga nears the threshold instead of switching off late.
+* four units: twice the replica's current at the working point
+xmdc nerr vga vphr vphr sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=1.36 as=1.36 pd=8.34 ps=8.34
+* two ib1 units: I_b1/2
+xmda nerr ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * shortfall mirror, off while the copy holds nerr at vphr
 xmdp nerr nerr vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdq nassist nerr vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W/L 0.42/4 diode against four 0.42/1 units: gain near 16
 xmdn nassist nassist vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpd vgadrive nassist npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* eight ib1 units: 20 nA at most
-xmpdl npd ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 32 ib1 units: 80 nA at most, for the 17 pF of the averaging capacitor and the array's Mp2 gates
+xmpdl npd ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-ON PRESET
 * With vga low every Mp2 takes its clamp's whole current, and the column can rest there with no
@@ -111,8 +112,11 @@ xmpor4 npor3 vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xcpor por vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * one ib1 unit, 2.5 nA: gives por a defined operating point at vdd
 xmporsink por ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W/L 0.42/4: microamperes while por is low, picoamperes of leakage once it is at vdd
-xmpup vgadrive por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W/L 2/1: tens of microamperes while por is low, so vga reaches vdd within a microsecond. A
+* re-arm from the bottom rail then lifts vga past its working point before the pixels' V_ph jump
+* as their Mp2 let go; a 0.42/4 pull-up was still near the working point when that jump coupled
+* into vga and carried it back across. Picoamperes of leakage once por is at vdd.
+xmpup vgadrive por vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBPR START-UP
 * The supply ramp couples vbpr up to vdd through the gates of every clamp load and booster source,
@@ -135,11 +139,11 @@ xmvl nvs ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.5
 * Such a vga also makes the replica's Mp2 take its clamp's whole load current. A copy of that chain
 * then outweighs a copy of the clamp transistor and empties por, so the preset runs again as after
 * power-up. Once vga is lifted the copy stops, and por recharges as after power-up.
-* four Mp2 units in series, as the replica's: I_b1/16 at the working point
-xmrc1 rearm vga nrc1 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrc2 nrc1 vga nrc2 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrc3 nrc2 vga nrc3 vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrc4 nrc3 vga vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four Mp2 units in series: I_b1/16 at the working point
+xmrc1 rearm vga nrc1 vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
+xmrc2 nrc1 vga nrc2 vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
+xmrc3 nrc2 vga nrc3 vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
+xmrc4 nrc3 vga vphr vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 * two units of the clamp transistor: twice its current, well above the copy's I_b1/16 at rest and
 * its tenfold after a decade step up to 10 nA
 xmrx rearm pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,8 +1,12 @@
 .subckt photoreceptor pd sense vph avg vg vbpr vdd vss
 
 * SOURCE-DRIVEN INPUT
-* four units of W/L 1/1, well at vph: same unit, source and well as Mp2 and Mp3, so ratios hold without body-effect mismatch
-xmp1 pd vg vph vph sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units of W/L 8/1, well at vph: same unit, source and well as Mp2 and Mp3, so ratios hold
+* without body-effect mismatch. W/L 8/1 keeps the unit's log slope within 30.3 to 39.3 mV per e-fold
+* from 10 pA to 10 nA at slow (W/L 1/1: 31.5 to 51.6), so the pixel's gain moves less over light.
+* Drawn with shared diffusions, its drain junction leaks about 0.1 pA at fast; the schematic's ad
+* and pd are the drawn shares.
+xmp1 pd vg vph vph sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=1.36 as=1.36 pd=8.34 ps=8.34
 
 * CLAMP AMPLIFIER
 * The input gate is its own port, sense, joined to pd by the pixel, so that a bench can break the loop there.
@@ -35,5 +39,5 @@ xmbo vph bgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd
 
 * AVERAGE COPY
 * one unit against Mp1's four: the four copies of a column add to its mean photocurrent
-xmp3 avg vg vph vph sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3 avg vg vph vph sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 .ends

@@ -1,8 +1,8 @@
 .subckt preamp vph vga vbuf vbsf vdd vss
 
 * SOURCE-DRIVEN MIRROR
-* four units of W/L 1/1, equal to Mp1: A_I = exp((V_G - V_GA)/(n_p U_T))
-xmp2 vlog vga vph vph sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units of W/L 8/1, equal to Mp1: A_I = exp((V_G - V_GA)/(n_p U_T))
+xmp2 vlog vga vph vph sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=1.36 as=1.36 pd=8.34 ps=8.34
 
 * TRANSIMPEDANCE STACK
 * W/L 48/1 each: deep weak inversion at I_b1, so V_log stays near 0.95 V at ss, 1.62 V, 0 C

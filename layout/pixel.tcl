@@ -164,12 +164,12 @@ proc draw_photoreceptor {} {
     # The photodiode square x, y in 0.7..10.7 must stay empty of every layer.
 
     # MP3 AND MP1, WELL AT VPH
-    # columns avg vph pd vph pd vph
-    mos pfet 0.89 12.0 1 1 5 bottom
-    rect nwell 0.71 11.82 8.11 13.86
-    tap n 0.89 13.27 7.93
+    # columns avg vph pd vph pd vph, one finger of W 8 a unit
+    mos pfet 0.89 12.0 8 1 5 bottom
+    rect nwell 0.71 11.82 8.11 20.86
+    tap n 0.89 20.27 7.93
     foreach xc {2.23 4.91 7.59} {
-        rect m1 [expr {$xc + 0.04}] 13.0 [expr {$xc + 0.30}] 13.33
+        rect m1 [expr {$xc + 0.04}] 20.0 [expr {$xc + 0.30}] 20.33
     }
     foreach xc {3.57 6.25} {
         rect m1 [expr {$xc + 0.04}] 11.52 [expr {$xc + 0.30}] 12.0
@@ -191,7 +191,7 @@ proc draw_photoreceptor {} {
     photoreceptor_rowm1 8.48 10.48 13.48
     rect li 10.48 10.96 10.72 11.13
     rect li 10.48 12.25 10.87 12.42
-    rect m1 7.8 13.33 8.6 13.62
+    rect m1 7.63 13.33 8.6 13.62
     via12 9.5 13.5
 
     # PD PAD
@@ -293,7 +293,36 @@ proc draw_photoreceptor {} {
     rect m2 14.14 4.85 26.97 5.15 ;# bgate
     rect m2 1.42 11.97 33.0 12.27 ;# vg
     rect m2 0.90 12.75 33.0 13.05 ;# avg
-    rect m2 9.47 13.5 33.0 13.8   ;# vph
+    rect m2 9.47 13.5 19.66 13.8  ;# vph to the standing load and the booster output
+
+    # SOURCE-DRIVEN MIRROR MP2
+    # Mp2 shares Mp1's well on vph, above the clamp. Four gates of W 8 across y, rows
+    # vph vlog vph vlog vph from the bottom; vph joins Mp1's last column on the left, vlog
+    # leaves on the right for the stack's track, and the gates meet in a poly bar further right.
+    rect nwell 8.11 15.42 18.2 21.23
+    set rows [photoreceptor_vmos pfet 9.0 17.0 15.6 {1 1 1 1} 0.13 0.9]
+    foreach y $rows { photoreceptor_row pdc 9.0 17.0 $y }
+    foreach y $rows { photoreceptor_rowm1 9.0 17.0 $y }
+    foreach i {0 2 4} {
+        set y [lindex $rows $i]
+        rect m1 8.5 [expr {$y + 0.03}] 9.02 [expr {$y + 0.26}]
+    }
+    rect m1 8.5 15.63 8.76 21.02
+    rect m1 7.63 15.63 8.76 15.86
+    rect m1 7.63 18.21 8.76 18.44
+    foreach i {1 3} {
+        set y [lindex $rows $i]
+        rect m1 16.98 [expr {$y + 0.03}] 17.46 [expr {$y + 0.26}]
+    }
+    rect m1 17.2 16.92 17.46 19.73
+    via12 17.2 19.44
+    rect m2 12.495 19.44 17.49 19.70
+    rect m2 12.495 19.44 12.815 22.0
+    rect poly 17.63 14.95 17.9 20.76
+    rect pc 17.68 15.03 17.85 15.2
+    licon1 17.68 15.03
+    via12 17.63 14.99
+    rect m2 17.60 14.99 33.0 15.29  ;# vga
     name boost m2 20.0 4.0
     name bgate m2 20.0 5.0
     name nbs li 29.73 1.02
@@ -412,7 +441,6 @@ proc draw_preamp {} {
         if {![dict exists $low $net]} { dict set low $net [expr {$yc + 0.04}] }
         dict set high $net [expr {$yc + 0.30}]
     }
-    dict set high vlog 16.41
     foreach net {vs1 vs2 vlog} {
         set x [dict get $track $net]
         rect m2 [expr {$x - 0.03}] [dict get $low $net] [expr {$x + 0.29}] [dict get $high $net]
@@ -450,21 +478,10 @@ proc draw_preamp {} {
     via12 26.83 5.13
     rect m2 26.80 5.13 27.12 13.36
 
-    # SOURCE-DRIVEN MIRROR
-    # Mp2 sits high so that its n-well, on vph, clears the deep n-well by 4.55.
-    rect nwell 15.32 15.93 22.06 17.29
-    mos pfet 15.5 16.11 1.0 1.0 4 bottom
-    preamp_vtap n 21.47 16.11 17.11               ;# body on vph
-    rect m1 20.9 16.31 21.82 16.71
-    foreach x {16.88 19.56} { via12 $x 16.15 }
-    foreach x {15.54 18.22 20.90} { via12 $x 16.81 }
-    rect m2 12.495 16.15 19.85 16.41
-    licon1 20.4 15.64
-    via12 20.37 15.61
+    # vlog from Mp2, which sits in the photoreceptor band
+    rect m2 12.495 -1.0 12.815 [expr {$sy + 4.20}]
 
     # PORT STUBS
-    rect m2 15.51 16.79 33.0 17.09                ;# vph
-    rect m2 20.34 15.59 33.0 15.89                ;# vga
     rect m2 30.82 14.55 33.0 14.85                ;# vbsf
     rect m2 26.80 13.08 33.0 13.38                ;# vbuf
     via12 31.9 11.87
@@ -774,16 +791,16 @@ proc draw_diffamp {} {
 # The three bands stack from the photodiode up. Every port leaves its band on a metal2 stub at
 # x = 33, and the channel on the right joins it to a vertical metal3 track. The bias lines and
 # supplies run the whole height, so pixels abut into a column; rst, on and off belong to one
-# pixel and run from their stubs to the top edge, and vph and vbuf between their two bands.
+# pixel and run from their stubs to the top edge, and vbuf between its two bands.
 # The switching lines sit at the far right behind vss, because rst beside avg coupled 5 fF
 # into the array's mean and upset every pixel at low light.
-set band_height {photoreceptor 15.0 preamp 18.1 diffamp 18.65}
+set band_height {photoreceptor 22.0 preamp 18.1 diffamp 18.65}
 set band_stubs {
-    photoreceptor {vdd 0.88 vss 1.85 vbpr 2.85 vg 11.97 avg 12.75 vph 13.5}
-    preamp {vdd 10.96 vss 11.85 vbuf 13.08 vbsf 14.55 vga 15.59 vph 16.79}
+    photoreceptor {vdd 0.88 vss 1.85 vbpr 2.85 vg 11.97 avg 12.75 vga 14.99}
+    preamp {vdd 10.96 vss 11.85 vbuf 13.08 vbsf 14.55}
     diffamp {rst 0.75 vss 1.5 off 2.25 on 3.1 vdd 4.12 vbon 4.85 vbdiff 5.72 vbuf 13.75 vboff 15.06}
 }
-set tracks {vg vga vbpr vbsf vbdiff vbon vboff avg vph vbuf vss rst vdd on off}
+set tracks {vg vga vbpr vbsf vbdiff vbon vboff avg vbuf vss rst vdd on off}
 set global_tracks {vg vga vbpr vbsf vbdiff vbon vboff avg vss vdd}
 set output_tracks {rst on off}
 set channel_x 33.6
