@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
+.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range dark pixel plot model pnr clean
 
 all: build
 
@@ -113,6 +113,10 @@ scene-range: build
 	    --out build/signoff/scene-dim
 	-$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at bright=$(BRIGHT_RATIOS) -j 2 \
 	    --out build/signoff/scene-bright
+
+# dark pixel at the hot corners: Mp1's drain junction against the 1 pA dark current
+dark: build
+	$(SIGNOFF) sim signoff/records/dark.toml dark --corner fast,slow_hot --out build/signoff/dark
 
 # NOT BUILT YET
 model pnr:
