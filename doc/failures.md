@@ -349,3 +349,70 @@ as m. `signoff sim` of the mismatch bench at tt then gave 0.77 % (ON) and 0.45 %
 sigma rests mostly on single devices that the merge leaves alone (the ON comparator's input, the
 amplifier's input, C2), and each of these figures is a 30-sample sigma, whose own standard
 error is about 13 %; the run that separates the seed-to-seed spread from the netlists was not made.
+
+## The mirror unit left weak inversion at 10 nA
+
+Mp1, Mp2 and Mp3 were four, four and one units of W/L 1/1. Mp1 carries the photocurrent, and at
+10 nA such a unit is in moderate inversion: its log slope grows from 31.5 mV per e-fold at 10 pA to
+51.6 mV at 10 nA at slow. The pixel's gain follows Mp1's slope against Mp2's, which always carries
+I_b1, so the ON threshold at the comparator outputs fell from 7.80 % at 10 pA to 4.67 % at 10 nA,
+and the light row read 29.5 % at slow on the extraction.
+
+We swept candidate units with a current forced into the tied source and well and the drain held at
+0.4 V, as on pd (scratch decks on the kit's models, not kept). Slope in mV per e-fold at 10 pA,
+100 pA, 1 nA and 10 nA, four units each, with the junction areas of shared diffusions:
+
+| unit | slow | tt | fast |
+|---|---|---|---|
+| W/L 1/1 | 31.5 33.6 40.1 51.6 | 34.2 35.7 40.4 51.4 | 40.3 40.0 43.0 51.5 |
+| W/L 4/1 | 30.1 31.3 34.7 43.9 | 32.8 33.7 36.2 43.4 | 37.8 38.0 39.8 44.8 |
+| W/L 8/1 | 30.3 30.8 33.0 39.3 | 33.3 33.5 35.1 40.0 | 38.0 38.0 39.0 42.5 |
+| W/L 16/1 | 30.0 30.5 32.1 36.9 | 33.0 33.3 34.4 38.0 | 38.0 37.8 38.7 41.2 |
+
+Units with L = 0.5 were worse than L = 1 at the same W/L. The leak at fast that widens the slope at
+10 pA comes from the drain junction's perimeter, not from the width: with the schematic's
+unshared junctions (ad = 0.29 W, pd = 2 W + 0.58) four 8/1 units leaked 2.3 pA into pd at fast and
+their slope at 10 pA rose to 47.9 mV, but drawn with shared diffusions the same units leak about
+0.1 pA. We chose W/L 8/1 for every unit built from Mp1: Mp1, Mp2, Mp3, the replica photoreceptor,
+the replica of Mp2, the V_G reference, the pull-down assist's copy and the re-arm's chain. The
+schematic now carries the drawn junction shares.
+
+In the drawing each unit is one finger of W 8. Mp1 and Mp3 keep their row of five fingers over the
+photodiode, and Mp2 moved out of the preamplifier band into Mp1's well, as four gates across y
+above the clamp, with vlog on a metal2 track up to the stack. The pixel grew from 51.75 um to
+58.75 um in height.
+
+Runs on commit 9e4597f, `signoff sim signoff/shrelo.toml light --corner tt,slow,slow_hot,fast` on
+the extracted pixel: light.dev_pct 12.1, 15.8, 10.0 and 10.6 %, against 21.2, 29.5, 20.9 and
+22.5 % before. The schematic gave 16.1 % at slow. The dark pixel (`make dark`, extracted) keeps pd
+at 400 mV at fast and 439 mV at slow_hot, and Mp1's source-gate voltage sits 266 mV under that of a
+pixel at 1 nA, as a channel carrying the 1 pA dark current should, so the clamp holds.
+
+## The wider mirror gates coupled a global light step into vg and vga
+
+With the 8/1 unit and the bias cell otherwise unchanged, the settle bench on the schematic at tt
+gave two crossings on each light step (limit one), 1.88 ms after the supply ramp and 1.81 ms from
+the bottom rail, and the bias loop's crossing fell from 840 Hz to 366 Hz. The array's Mp1 and Mp3
+gates couple about 5 pF from the pixels' V_ph into vg, and their Mp2 gates about 4 pF into vga.
+On a tenfold step down vg dipped by 128 mV, every V_ph undershot with it, and vga, which follows
+the V_ph of every pixel through that coupling, passed its new working point and came back.
+
+Steps taken, each run with the settle and loops benches on the schematic:
+
+1. V_G reference at I_b1 (64 units against four ib1 units), averaging capacitor removed: settle
+   1.14 ms at tt, but still two crossings on each light step.
+2. V_G reference at 4 I_b1 (256 units against sixteen ib1 units, three lvt diodes on ibg so that
+   V_G stays where it was) and 10 pF on vg: vg dips 25 mV. With 4 pF on vga and the replica at
+   I_b1/4 the light steps gave no crossing, but from the bottom rail at slow vga crossed its band
+   three times in the first 10 us.
+3. The last came from the re-arm: its 0.42/4 pull-up was still near the working point when the
+   pixels' V_ph jumped as their Mp2 let go, and the jump coupled into vga. A W/L 2/1 pull-up takes
+   vga to vdd within a microsecond, so the jump lands far above the working point.
+4. Final: replica at I_b1/2, 12 pF on vga, the pull-down assist's copy of four units against half
+   of I_b1 with an 80 nA limit. The adaptation time constant is 0.14 ms at tt and 0.17 ms at
+   slow_hot (loops bench crossing).
+
+On the extraction (commit 9e4597f, `signoff sim signoff/shrelo.toml settle loops powerup crosstalk
+scene headroom` at the four corners): settle 1.40 ms worst (slow), at most one crossing, no
+crossing on a light step, pm_bias 87.2 degrees, pm_photoreceptor 58.2 degrees (slow, 10 nA), headroom
+166.5 mV, scene 14.4 %, no crosstalk or power-up events.
