@@ -9,7 +9,7 @@ def test_cases_match_their_generator(tmp_path):
     spec.loader.exec_module(generator)
     generator.main(tmp_path)
 
-    made = sorted(path.name for path in tmp_path.glob("*.dat"))
-    assert made == sorted(path.name for path in CASES.glob("*.dat"))
+    made = sorted(path.name for pattern in ("*.dat", "*.svh") for path in tmp_path.glob(pattern))
+    assert made == sorted(path.name for pattern in ("*.dat", "*.svh") for path in CASES.glob(pattern))
     for name in made:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name

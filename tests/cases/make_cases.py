@@ -215,6 +215,151 @@ def crosstalk_trace(path, tstop, edges):
     write(path, tstop, {name: outputs[name] for name in order})
 
 
+# MODEL BENCH
+
+def lags(*taus):
+    """Unit step response of a chain of first-order lags with distinct time constants."""
+    def response(t):
+        if t <= 0:
+            return 0.0
+        total = 1.0
+        for i, tau in enumerate(taus):
+            weight = tau ** (len(taus) - 1)
+            for j, other in enumerate(taus):
+                if j != i:
+                    weight /= tau - other
+            total -= weight * math.exp(-t / tau)
+        return total
+    return response
+
+
+def model_steps_trace(path):
+    """Step run at 1 nA: pixel 0 steps up 2 % and pixel 1 down 2 % at 30 us, released at 10 us.
+
+    Up: 40 mV per e-fold at vph, 80 at vbuf, time constants 4, 3 and 2 us, differencing gain 10.
+    Down: 50 and 100 mV per e-fold, 5, 3.5 and 2.5 us, gain 9. vdiff's step relaxes at 5 per s.
+    Pixels 2 and 3 keep their light, 0.4 mV apart, with a reset offset of 1.5 mV (their mean
+    1.7 mV), a drift of 2 mV per ms and a kick at the release that is gone after 20 us. Every
+    vbuf shares a slow common drift.
+    """
+    level, dark, release, step, leak = 1e-9, 1e-14, 10 * US, 30 * US, 5.0
+    pixels = {0: (1.02, 0.040, 0.080, (4 * US, 3 * US, 2 * US), 10.0),
+              1: (0.98, 0.050, 0.100, (5 * US, 3.5 * US, 2.5 * US), 9.0)}
+    times = sorted({index * 2 * US for index in range(301)}
+                   | {29 * US + index * 0.25 * US for index in range(205)}
+                   | {release - 1e-9, release + 1e-9, step + 10e-9, step + 20e-9})
+
+    def common_buffer(t):
+        return 0.555 + (0.3e-3 * (1 - math.exp(-(t - release) / (190 * US))) if t > release else 0.0)
+
+    def rested(t, shift):
+        if t < release:
+            return 0.92
+        return 0.92 + 1.5e-3 + shift + 2.0 * (t - release) - 3e-3 * math.exp(-(t - release) / (3 * US))
+
+    columns = {}
+    for pixel in (0, 1):
+        ratio = pixels[pixel][0]
+        columns[f"light{pixel}"] = Pwl(level + dark).hold(step).to(step + 10e-9, ratio * level + dark)
+    columns["dark"] = Pwl(dark)
+    columns["rst"] = Digital(high=True).set(release, False)
+    columns["vdiff3"] = Sampled(lambda t: rested(t, 0.4e-3), times)
+    for node in ("vph", "vbuf", "vdiff"):
+        for pixel in range(3):
+            if pixel == 2:
+                function = {"vph": lambda t: 1.49, "vbuf": common_buffer,
+                            "vdiff": lambda t: rested(t, 0.0)}[node]
+            else:
+                ratio, photoreceptor, buffer, taus, gain = pixels[pixel]
+                change = math.log((ratio * level + dark) / (level + dark))
+                if node == "vph":
+                    function = (lambda t, c=change, g=photoreceptor, r=lags(taus[0]):
+                                1.49 + g * c * r(t - step))
+                elif node == "vbuf":
+                    function = (lambda t, c=change, g=buffer, r=lags(*taus[:2]):
+                                common_buffer(t) + g * c * r(t - step))
+                else:
+                    function = (lambda t, c=change, g=buffer * gain, r=lags(*taus):
+                                rested(t, 0.0) - g * c * r(t - step)
+                                * math.exp(-leak * max(t - step, 0.0)))
+            columns[f"{node}{pixel}"] = Sampled(function, times)
+    for kind in ("on", "off"):
+        for pixel in range(4):
+            columns[f"{kind}{pixel}"] = Digital()
+    write(path, 600 * US, columns)
+
+
+def model_adapt_trace(path, function):
+    """Adaptation run: vbuf0 from the step of the other pixels at 20 us, every 5 us for 2 ms."""
+    times = [index * 5 * US for index in range(401)]
+    write(path, 2e-3, {"light0": Pwl(1e-9), "light": Pwl(1e-9).hold(20 * US).to(20.01 * US, 1.05e-9),
+                       "vbuf0": Sampled(function, times)})
+
+
+def model_probe_traces(prefix, folder, trips, delays, slope, bounce=False):
+    """The probe's four runs: offset ramps at 0.5 mV per us for the trips, at slope for the delays.
+
+    trips and delays are (ON, OFF) pairs in volts and seconds. With bounce, the ON output of
+    the slow run rises twice.
+    """
+    span, start = 0.15, 2 * US
+    for sign, direction, trip, delay in (("on", -1, trips[0], delays[0]),
+                                         ("off", 1, trips[1], delays[1])):
+        for kind, rate in (("trip", 500.0), ("delay", slope)):
+            end = start + span / rate
+            tstop = math.ceil((end + 2 * US) / 1e-7) * 1e-7
+            fired = start + trip / rate + (delay if kind == "delay" else 0.0)
+            output = Digital().set(fired, True)
+            if bounce and kind == "trip" and sign == "on":
+                output.set(fired + 5 * US, False).set(fired + 10 * US, True)
+            offset = Pwl(0.0).hold(start).to(end, direction * span)
+            write(folder / f"{prefix}{kind}_{sign}.dat", tstop, {"offset": offset, sign: output})
+
+
+def model_ramp_trace(path, events, stray=()):
+    """Comparator trace of the transistor ramp: one release at 60 us for every pixel.
+
+    events maps a pixel to (sign, contrast %, event us). The light rises or falls linearly
+    from the release through the event and on. stray holds (us, name) rising edges.
+    """
+    release, tstop = 60 * US, 560 * US
+    columns = {}
+    pulses = [(when * US, 1 * US, name) for when, name in stray]
+    for pixel in range(4):
+        sign, contrast, when = events.get(pixel, ("ON" if pixel % 2 == 0 else "OFF", 6.0, None))
+        slope = (contrast / 100) / ((when or 300) * US - release)
+        slope = slope if sign == "ON" else -slope
+        columns[f"light{pixel}"] = Pwl(1e-9).hold(release).to(
+            tstop, 1e-9 * (1 + slope * (tstop - release)))
+        columns[f"rst{pixel}"] = Digital(high=True).set(release, False)
+        if when is not None:
+            pulses.append((when * US, 3 * US, f"{'on' if sign == 'ON' else 'off'}{pixel}"))
+    outputs = {f"{kind}{pixel}": Digital() for pixel in range(4) for kind in ("on", "off")}
+    for when, length, name in sorted(pulses):
+        outputs[name].set(when, True).set(when + length, False)
+    columns.update(outputs)
+    write(path, tstop, columns)
+
+
+MODEL_FLAT = {
+    "LEVEL_10P": 1e-11, "LEVEL_1N": 1e-9, "LEVEL_10N": 1e-8,
+    "GAIN_10P": 0.09, "GAIN_1N": 0.09, "GAIN_10N": 0.09,
+    "TAU_PR_10P": 2e-6, "TAU_PR_1N": 2e-6, "TAU_PR_10N": 2e-6,
+    "OFFSET_10P": 0.0, "OFFSET_1N": 0.0, "OFFSET_10N": 0.0,
+    "DRIFT_10P": 0.0, "DRIFT_1N": 0.0, "DRIFT_10N": 0.0,
+    "TAU_STACK": 1e-6, "TAU_DIFF": 1e-6, "DIFF_GAIN": 10.0, "LEAK": 0.0,
+    "TRIP_ON": 0.045, "TRIP_OFF": 0.05, "DELAY_ON": 0.0, "DELAY_OFF": 0.0, "TAU_ADAPT": 190e-6,
+}
+
+
+def model_parameters(path, changes, drop=()):
+    values = {name: value for name, value in {**MODEL_FLAT, **changes}.items() if name not in drop}
+    entries = [f"  .{name}({value:.9g})" for name, value in values.items()]
+    path.write_text("// Pixel model parameters of a test case, written by make_cases.py.\n"
+                    "`define PIXEL_PARAMETERS \\\n"
+                    + ", \\\n".join(entries) + "\n")
+
+
 # CASES
 
 def main(folder):
@@ -327,6 +472,31 @@ def main(folder):
     for label, pixels in scene.items():
         threshold_comparators(folder / f"scene_{label}.dat", 120 * US, 1e-9, pixels)
 
+
+    model_steps_trace(folder / "model_steps.dat")
+    model_adapt_trace(folder / "model_adapt.dat",
+                      lambda t: 0.555 - 4e-3 * lags(1 * US, 190 * US)(t - 20 * US))
+    model_adapt_trace(folder / "model_adapt_linear.dat",
+                      lambda t: 0.555 - 2e-3 * max(t - 20 * US, 0.0) / 1e-3)
+    model_probe_traces("model_probe_", folder, (0.0485, 0.052), (0.6 * US, 1.4 * US), 24e3)
+    model_probe_traces("model_probe_bounce_", folder, (0.0485, 0.052), (0.6 * US, 1.4 * US), 24e3,
+                       bounce=True)
+    ramp_events = {0: ("ON", 6.0, 200), 1: ("OFF", 5.3, 180), 2: ("ON", 6.2, 205),
+                   3: ("OFF", 5.1, 175)}
+    model_ramp_trace(folder / "model_ramp.dat", ramp_events,
+                     stray=[(40, "off1"), (250, "off1"), (30, "on0")])
+    model_ramp_trace(folder / "model_ramp_no_off.dat",
+                     {pixel: event for pixel, event in ramp_events.items() if pixel != 3})
+    model_ramp_trace(folder / "model_ramp_wrong_sign.dat", ramp_events, stray=[(120, "on1")])
+
+    model_parameters(folder / "model_flat.svh", {})
+    model_parameters(folder / "model_offset.svh",
+                     {"OFFSET_10P": 5e-3, "OFFSET_1N": 5e-3, "OFFSET_10N": 5e-3})
+    model_parameters(folder / "model_bright.svh", {"GAIN_10N": 0.045})
+    model_parameters(folder / "model_step.svh",
+                     {"TAU_PR_10P": 10e-6, "TAU_PR_1N": 10e-6, "TAU_PR_10N": 10e-6,
+                      "TAU_STACK": 1e-12, "TAU_DIFF": 1e-12})
+    model_parameters(folder / "model_missing.svh", {}, drop=("TRIP_ON",))
 
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent)
