@@ -66,6 +66,12 @@ step step10n threshold: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 	@cat $(RUNS)/post.log
 
+# the timed model's light sweep: its threshold and latency at each level, its parameters and its
+# check against the transistors, all from runs on the extracted pixel at this corner
+model: build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	@cat $(RUNS)/sweep.txt
+
 # any other bench: make bench BENCH=settle
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -115,7 +121,7 @@ scene-range: build
 	    --out build/signoff/scene-bright
 
 # NOT BUILT YET
-model pnr:
+pnr:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
