@@ -280,6 +280,8 @@ def main():
     except (ValueError, BenchError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
+    # signoff sim ... --at release_us=N releases the transistor ramp, and the model's run at
+    # 1 nA, N us after the ramp's start, to check the agreement under another release history
     later = environment.get("SIGNOFF_RELEASE_US")
 
     pool = concurrent.futures.ThreadPoolExecutor(SIMULATIONS)

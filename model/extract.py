@@ -1,12 +1,6 @@
-#!/usr/bin/env python3
-
 import bisect
 import math
-import sys
 from pathlib import Path
-
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools import trace as tracefile
 from tools.trace import ExtractError
