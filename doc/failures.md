@@ -349,3 +349,41 @@ as m. `signoff sim` of the mismatch bench at tt then gave 0.77 % (ON) and 0.45 %
 sigma rests mostly on single devices that the merge leaves alone (the ON comparator's input, the
 amplifier's input, C2), and each of these figures is a 30-sample sigma, whose own standard
 error is about 13 %; the run that separates the seed-to-seed spread from the netlists was not made.
+
+## The probe's DC sweep crawled through gmin stepping
+
+The first comparator bench swept the probe variant's vdiff in DC, with the probe in reset and the
+other pixels, the bias cell and the rest of the array in place. With gmin at 1 fS every point fell
+back to dynamic gmin stepping, and the sweep ran 18 minutes at tt without finishing. The trips now
+come from a transient ramp of 0.5 mV/us at the comparators' input, about 1.4 times as fast as
+vdiff moves on the threshold ramps, and the whole probe deck takes about 20 s.
+
+## The leak across C2 spoilt vdiff's Elmore delay
+
+The model bench first took each stage's time constant from Elmore delays over the whole step run.
+After a step, vdiff relaxes through the leak across C2 (4.8 per s at tt, 576 per s at fast), and
+over the 1.5 ms of the 10 pA run that relaxation made the differencing stage's time constant come
+out at -1.5 us at tt; at fast a shorter window still gave 0.15 us against 2.6 us. The bench now
+takes the relaxation rate from the slope of ln of vdiff's step once the front end has settled,
+divides it out before the Elmore delay, and keeps the relaxation in the model as its leak term.
+The stack, the differencing stage and the bias cell run on currents that do not follow the light,
+so their time constants come from the 1 nA run alone.
+
+## ngspice stopped a hair short of a computed stop time
+
+A probe run whose stop time was 2 us past a ramp computed from a slope ended some
+femtoseconds before it, so the trace reader took the run as truncated. Computed stop times are now
+rounded up to 0.1 us, and the release of the ramp run to a whole microsecond.
+
+## The model's OFF threshold reads high on the extraction
+
+On the extracted pixel the model reads OFF 6 % to 9 % above the transistors' and ON up to 4 % below
+at the four corners (model.err_pct 6.3 % to 9.3 %); on the schematic at tt they agree within 0.8 %.
+The extraction couples the OFF comparator's first stage (offx) to the floating node (0.18 fF) and
+to vbuf (0.45 fF), and as offx starts to fall both push vdiff toward the trip, so the comparator
+fires before the trip that the probe measures with vdiff driven from a source. The pixels that
+fire first also slow the others through the shared lines. No fix is taken in the model, because
+its trips come from the probe as a block run. Moving the offx track away from the floating node's
+strap and from vbuf, or shielding it, would remove the kick in the circuit itself; that drawing
+change was not made or run.
+
