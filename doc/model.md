@@ -68,9 +68,10 @@ of the transistor run and of the model's 1 nA run to 150 us after the ramp's sta
 
 ## Results
 
-Figures from `signoff sim signoff/shrelo.toml model --corner C` on the extracted pixel (bias cell
-and kit cells from their netlists), on the files of commit a5f9d6b. Each corner took 63 s to 81 s
-of wall time with the machine shared by other runs.
+Figures from `make model` (tt) and `signoff sim signoff/shrelo.toml model --corner C` (the other
+corners) on commit 88136d3, on the extracted pixel, with the bias cell and the kit cells from their
+netlists. Each corner took 70 s to 86 s of wall time with the machine shared by other runs. Earlier
+runs of the same bench files gave the same figures to every printed digit.
 
 | | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
@@ -97,9 +98,10 @@ The model's sweep at tt (same run):
 | 1 nA | 5.93 | 5.74 | 4.7 | 5.3 |
 | 10 nA | 4.71 | 4.61 | 3.7 | 4.3 |
 
-With the release 150 us into the ramp (tt, extracted) the transistors read 6.17 % ON and 5.29 % OFF
+With the release 150 us into the ramp (tt, extracted, `--at release_us=150`, on the files of
+commit a5f9d6b) the transistors read 6.17 % ON and 5.29 % OFF
 and model.err_pct is 8.52 %, against 8.35 % with the release at 50 us. On the schematic pixel
-(`--schematic`, tt) the model agrees within 0.8 %: 5.44 % against 5.42 % ON and 5.39 % against
+(`--schematic`, tt, same files) the model agrees within 0.8 %: 5.44 % against 5.42 % ON and 5.39 % against
 5.34 % OFF.
 
 ## Where the model and the extraction differ
@@ -118,7 +120,9 @@ coupling that the model does not have:
   pixel 0's vdiff slows from 0.35 to about 0.25 mV/us after pixels 1 and 3 fire their OFF events,
   and its ON event comes later than the model's.
 
-The planted fault `c1_six_units` (C1 of six units in the schematic and the layout script) gives
+The planted fault `c1_six_units` (C1 of six units in the schematic and the layout script), in the
+fault stage of `signoff run signoff/shrelo.toml --only faults` on commit a5f9d6b, gives
 model.threshold_pct of 13.4 % at tt, 15.5 % at slow, 11.5 % at slow_hot and 11.7 % at fast, so the
 row fails at every corner. The bench ran to its figures under the fault (model.err_pct 10.2 % to
-14.8 %).
+14.8 %). That run was stopped in its clean stage, which reruns every row of the configuration,
+clocked benches included, so signoff's verdict on the fault was not reached.
