@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
+.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range ramp pixel plot model pnr clean
 
 all: build
 
@@ -113,6 +113,12 @@ scene-range: build
 	    --out build/signoff/scene-dim
 	-$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at bright=$(BRIGHT_RATIOS) -j 2 \
 	    --out build/signoff/scene-bright
+
+# ramp rate of the thresholds at the hot corners: ON and OFF at 1 nA at 0.05, 0.01 and 0.002 % per us
+RAMP_CORNERS ?= fast,slow_hot
+
+ramp: build
+	$(SIGNOFF) sim signoff/ramp/ramp.toml ramp --corner $(RAMP_CORNERS) -j 2 --out build/signoff/ramp
 
 # NOT BUILT YET
 model pnr:

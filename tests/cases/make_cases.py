@@ -269,6 +269,24 @@ def main(folder):
             pixels[3] = [("ON", reference_on[3])]
             threshold_comparators(folder / "light_10n_no_off.dat", 120 * US, level, pixels)
 
+    ramp_on, ramp_off = [5.0, 5.2, 4.8, 5.1], [4.0, 4.2, 4.0, 3.9]
+    ramp_scales = {
+        "0.05": ([1.0] * 4, [1.0] * 4),
+        "0.01": ([1.02, 0.97, 1.0, 1.0], [1.0, 1.0, 0.95, 1.0]),
+        "0.002": ([1.0, 1.0, 1.08, 1.0], [1.0, 1.12, 1.0, 1.0]),
+    }
+    for label, (on_scale, off_scale) in ramp_scales.items():
+        pixels = {pixel: [("ON", ramp_on[pixel] * on_scale[pixel]),
+                          ("OFF", ramp_off[pixel] * off_scale[pixel])]
+                  for pixel in range(4)}
+        threshold_comparators(folder / f"ramp_{label}.dat", 120 * US, 1e-9, pixels)
+        if label == "0.002":
+            pixels[2] = [("OFF", ramp_off[2])]
+            threshold_comparators(folder / "ramp_0.002_no_on.dat", 120 * US, 1e-9, pixels)
+            pixels[2] = [("ON", ramp_on[2]), ("OFF", ramp_off[2])]
+            pixels[1] = [("ON", -1.5), ("OFF", ramp_off[1])]
+            threshold_comparators(folder / "ramp_0.002_wrong_sign.dat", 120 * US, 1e-9, pixels)
+
     up_steps = [(10, 0, True), (10, 1, False), (20, 2, True), (20, 3, False),
                 (40, 0, False), (40, 1, True), (50, 2, False), (50, 3, True)]
     up_events = [(12.6, 0, "ON"), (15.9, 0, "ON"), (12.1, 1, "OFF"), (22.2, 2, "ON"),

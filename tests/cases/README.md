@@ -17,6 +17,9 @@ and commit the result. The test `test_cases_match_their_generator` fails when a 
 | mismatch.dat | comparator threshold run with bench reset pulses, repeated edges after a release, an edge before the first release and one during reset |
 | light_10p.dat, light_100p.dat, light_1n.dat, light_10n.dat | comparator threshold runs at four light levels |
 | light_10n_no_off.dat | pixel 3 has no OFF threshold at 10 nA |
+| ramp_0.05.dat, ramp_0.01.dat, ramp_0.002.dat | comparator threshold runs at three ramp rates, each pixel's thresholds scaled per rate so that the largest ON change is a rise and two OFF changes are a rise and a drop |
+| ramp_0.002_no_on.dat | pixel 2 has no ON threshold |
+| ramp_0.002_wrong_sign.dat | pixel 1 fires ON while its light falls |
 | step_up_slow.dat | paired 20% steps with the up step slowest, a second event of one step, a slow ramp and a small fast change that are not steps |
 | step_down_slow.dat | the same with the down step slowest |
 | step_bad.dat | three events without a matching step |
