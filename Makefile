@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range dark pixel plot model pnr clean
+.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range dark ramp pixel plot model pnr clean
 
 all: build
 
@@ -123,6 +123,12 @@ scene-range: build
 # dark pixel at the hot corners: Mp1's drain junction against the 1 pA dark current
 dark: build
 	$(SIGNOFF) sim signoff/records/dark.toml dark --corner fast,slow_hot --out build/signoff/dark
+
+# ramp rate of the thresholds at the hot corners: ON and OFF at 1 nA at 0.05, 0.01 and 0.002 % per us
+RAMP_CORNERS ?= fast,slow_hot
+
+ramp: build
+	$(SIGNOFF) sim signoff/ramp/ramp.toml ramp --corner $(RAMP_CORNERS) -j 2 --out build/signoff/ramp
 
 # NOT BUILT YET
 pnr:
