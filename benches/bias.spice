@@ -7,6 +7,8 @@ ig ibg vss 20n
 * I_diff and the comparator loads at twice their first values, with their ratios kept: the drawn
 * pixel's wiring on vdiff and the comparator outputs made events 1.6 us slower at 1 nA
 idiff vdd ibdiff 20n
-ion vdd ibon 16.8n
-ioff vdd iboff 25.8n
+* The comparator loads were set once at tt on the extracted pixel, so that the static ON and OFF
+* thresholds at 1 nA (light bench, 0.01 % per us) both read 5.2 %, and stay fixed at every corner.
+ion vdd ibon 18.3n
+ioff vdd iboff 21.2n
 .ends
