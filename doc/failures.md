@@ -454,3 +454,29 @@ its trips come from the probe as a block run. Moving the offx track away from th
 strap and from vbuf, or shielding it, would remove the kick in the circuit itself; that drawing
 change was not made or run.
 
+
+## The thresholds were not centred
+
+The comparator loads dated from the schematic, before the pixel was drawn, and the ON and OFF
+trips sat at about 46 and 57 mV from the reset level. With the 8/1 mirror unit and the reset
+switch's well on its own reference, the static thresholds at 1 nA read ON 4.71 and 4.67 % and OFF
+4.22 and 4.20 % at tt on the extraction (light bench at 0.01 % per us, first and second ramp), about
+11 % apart and low in the window. We set ibon and iboff once at tt on the extracted pixel, from
+runs of the light bench's 1 nA level alone (scratch copies of its deck, each threshold listed as
+first ramp and second ramp):
+
+| ibon, iboff (nA) | ON (%) | OFF (%) |
+|---|---|---|
+| 16.8, 25.8 | 4.71, 4.67 | 4.22, 4.20 |
+| 19.0, 18.0 | 5.43, 5.37 | 6.10, 6.05 |
+| 20.0, 19.5 | 5.74, 5.67 | 5.68, 5.65 |
+| 20.5, 17.0 | 5.96, 5.81 | 6.39, 6.34 |
+| 18.3, 21.2 | 5.24, 5.16 | 5.25, 5.22 |
+
+The thresholds move by about 6.0 % of contrast per e-fold of ibon and -5.1 % per e-fold of iboff.
+The loads are now 18.3 nA and 21.2 nA at every corner. The OFF load stays above I_diff (1.06 times),
+so the OFF output still falls with at least I_diff. The trips are now 53.5 mV (ON) and 63.3 mV (OFF)
+from the probe sweep of the model bench at tt. At fast the same run gives ON 4.50 and 4.34 % and OFF
+4.78 and 4.76 %, and over the light bench's four levels the thresholds span 4.59 to 5.64 % at tt,
+4.76 to 6.40 % at slow, 4.22 to 4.90 % at slow_hot and 4.04 to 4.86 % at fast (extracted, commit
+03e4495).
