@@ -787,6 +787,8 @@ proc draw_diffamp {} {
     set xt [track_x vdd]
     rect m2 24.51 20.1 [expr {$xt + 0.3}] 20.4
     via23 [expr {$xt + 0.01}] 20.11
+
+    # vwell from xwelln's drain to xwellp's
     rect m1 23.49 17.9 23.75 18.81
     rect m1 23.49 18.55 28.14 18.81
     rect m1 27.88 18.55 28.14 19.1
