@@ -10,21 +10,6 @@
 .include cells/readout_io.spice
 .include cells/column.spice
 
-* FLOATING NODES
-* The pixels are released while the operating point is solved, and their floating nodes have no
-* DC path other than femtoampere junctions to the switch's well, which stalled it at tt and slow.
-* They start at 0.9 V instead; the readout holds every pixel in reset from the first time point.
-* Both names are given, the extraction's and the schematic's. ngspice ignores the absent one only
-* on a line of its own and with a plain number, so each has its own line and no expression.
-.ic v(xcol.xa.xp0.xda_float)=0.9
-.ic v(xcol.xa.xp1.xda_float)=0.9
-.ic v(xcol.xa.xp2.xda_float)=0.9
-.ic v(xcol.xa.xp3.xda_float)=0.9
-.ic v(xcol.xa.xp0.xda.float)=0.9
-.ic v(xcol.xa.xp1.xda.float)=0.9
-.ic v(xcol.xa.xp2.xda.float)=0.9
-.ic v(xcol.xa.xp3.xda.float)=0.9
-
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell

@@ -28,25 +28,18 @@ xamp amp float vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=
 xload amp vbdiff vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RESET SWITCH AND DUMMIES
-* All three sit in their own n-well on vwell, which holds the floating node's reset level, so
-* the floating node's junctions stay at zero bias however far vdiff moves. With the well on
-* vdiff they were forward biased by an ON excursion, and at 70 C their leakage (0.55 pA at
-* -50 mV, fast) held vdiff back enough that a ramp of 0.002 % per us gave no ON event.
+* All three sit in their own n-well tied to vdiff, so the floating node's junctions
+* stay near zero bias. With the well at vdd their leakage (2.5 pA at tt, mostly
+* the model's gbmin) drifted vdiff by 0.12 mV/us. The price is about 1.2 fF of
+* junction across C2, which lowers the closed-loop gain from 10.9 to 10.3.
 * Only the minimum diffusion touches the floating node.
 * W/L 0.84/0.15: twice the dummy, 18 kOhm at tt and 0.5 MOhm at slow, far below 1/gm of the amplifier
-xswitch vdiff rst float vwell sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch vdiff rst float vdiff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * W/L 0.42/0.15: half the switch's channel charge, and the same overlap on the floating node
-xdummy float rstb float vwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy float rstb float vdiff sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * W/L 0.42/0.15: the same on the vdiff side. Without it the switch's charge
 * lifts vdiff by 17 mV at release (23 mV at fast) and the loop takes 10 us to remove it.
-xdummyout vdiff rstb vdiff vwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WELL REFERENCE
-* The amplifier in reset at half its current: W/L 1.5/3 on a W/L 2/8 load, about 9 nA. In block
-* runs vwell sits within 3.4 mV of the floating node's reset level at the four corners. Two
-* amplifier units in series on two load units sat 3.7 to 4.8 mV high and take twice the area.
-xwellp vwell vwell vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xwelln vwell vbdiff vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummyout vdiff rstb vdiff vdiff sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DUMMY PHASE
 * minimum, loaded by the two dummy gates alone

@@ -637,13 +637,14 @@ proc draw_diffamp {} {
     rect m4 [expr {$xa - 0.19}] 3.295 [expr {$xa + 0.19}] 5.44
 
     # RESET SWITCH
-    # own n-well on vwell; float touches only the switch source and the dummy
+    # own n-well on vdiff; float touches only the switch source and the dummy
     set ys 3.15
     set pd [diffamp_farfet 19.41 $ys 0.42 0.15 2.1]
     set pm [diffamp_farfet 20.51 $ys 0.42 0.15 2.1]
     set ps [diffamp_farfet 21.61 $ys 0.84 0.15 2.1]
     rect nwell 19.23 2.97 22.62 4.43
     tap n 19.41 3.84 20.24
+    rect m1 19.45 3.57 19.71 3.90
     name float m1 21.3 3.70
 
     # float strap and its drop to the C1 unit above
@@ -653,19 +654,12 @@ proc draw_diffamp {} {
     rect m3 [expr {$xf - 0.19}] 3.25 [expr {$xf + 0.19}] 3.89
     rect m4 [expr {$xf - 0.19}] 3.51 [expr {$xf + 0.19}] 5.44
 
-    # vdiff side of the switch up to the vdiff track: the outer dummy from below its diffusion
-    rect m1 19.45 2.95 20.20 3.21
-    via12 19.94 3.2
-    rect m2 19.91 3.2 20.23 4.5
+    # vdiff side of the switch up to the vdiff track, through the well tap
+    rect m1 19.94 3.57 20.20 3.90
+    via12 19.5 3.93
+    rect m2 19.47 3.93 19.79 4.5
     rect m1 22.14 3.99 22.40 4.51
     via12 22.14 4.22
-
-    # well tap up to vwell, under the vdiff track and up beside the bias loads
-    rect m1 19.47 4.1 19.73 5.02
-    rect m1 19.47 4.76 23.32 5.02
-    rect m1 23.06 4.76 23.32 16.56
-    rect m1 23.06 16.30 23.75 16.56
-    name vwell m1 23.19 8.0
 
     # rstb pads of both dummies on one bar, rst pad of the switch apart
     set yp [lindex $pd 1]
@@ -765,34 +759,6 @@ proc draw_diffamp {} {
     rect m2 30.84 5.355 31.16 6.02
     diffamp_up 31.0 15.205 li m2
 
-    # WELL REFERENCE
-    # xwelln above the loads, drain on the left to vwell, source to vss, gate to vbdiff
-    mos nfet 23.45 16.0 2 8 1 top 0 0
-    via12 31.83 16.6
-    set xt [track_x vss]
-    rect m2 31.80 16.6 [expr {$xt + 0.3}] 16.9
-    via23 [expr {$xt + 0.01}] 16.61
-    diffamp_up 31.5 18.385 li m2
-    set xt [track_x vbdiff]
-    rect m2 31.34 18.255 [expr {$xt + 0.3}] 18.555
-    via23 [expr {$xt + 0.01}] 18.265
-
-    # xwellp over it in an n-well on vdd, gate and drain to vwell
-    mos pfet 24.5 19.05 1.5 3 1 top 0 0 0 0.17
-    rect li 27.925 20.5 28.095 20.9
-    rect nwell 23.2 18.85 28.4 20.75
-    tap n 23.4 19.55 24.2
-    rect m1 24.1 19.61 24.6 19.90
-    via12 24.54 20.1
-    set xt [track_x vdd]
-    rect m2 24.51 20.1 [expr {$xt + 0.3}] 20.4
-    via23 [expr {$xt + 0.01}] 20.11
-
-    # vwell from xwelln's drain to xwellp's
-    rect m1 23.49 17.9 23.75 18.81
-    rect m1 23.49 18.55 28.14 18.81
-    rect m1 27.88 18.55 28.14 19.1
-
     # PORT STUBS
     rect m2 31.80 1.50 33.0 1.80
     diffamp_up 31.96 1.65 m1 m2
@@ -811,7 +777,7 @@ proc draw_diffamp {} {
 # pixel and run from their stubs to the top edge, and vph and vbuf between their two bands.
 # The switching lines sit at the far right behind vss, because rst beside avg coupled 5 fF
 # into the array's mean and upset every pixel at low light.
-set band_height {photoreceptor 15.0 preamp 18.1 diffamp 21.5}
+set band_height {photoreceptor 15.0 preamp 18.1 diffamp 18.65}
 set band_stubs {
     photoreceptor {vdd 0.88 vss 1.85 vbpr 2.85 vg 11.97 avg 12.75 vph 13.5}
     preamp {vdd 10.96 vss 11.85 vbuf 13.08 vbsf 14.55 vga 15.59 vph 16.79}
