@@ -349,3 +349,108 @@ as m. `signoff sim` of the mismatch bench at tt then gave 0.77 % (ON) and 0.45 %
 sigma rests mostly on single devices that the merge leaves alone (the ON comparator's input, the
 amplifier's input, C2), and each of these figures is a 30-sample sigma, whose own standard
 error is about 13 %; the run that separates the seed-to-seed spread from the netlists was not made.
+
+## The floating node's junctions leak across C2 at 70 C
+
+The reset switch and its two dummies sit in an n-well tied to vdiff, so that the floating node's
+p+ diffusions have no bias at the reset level. Once a pixel is released, vdiff moves away from the
+floating node by up to the trip (about 48 mV), and those junctions carry current between the two
+ends of C2. An ON excursion (vdiff below the floating node) biases them forward. In a DC block run
+at fast of the switch and the dummy alone they carried 0.55 pA out of the floating node with vdiff
+50 mV below it and 0.16 pA into it with vdiff 50 mV above, against about 0.5 pA that a ramp of
+0.002 % per us of log intensity drives through C2. The loop has to make up the leak on vdiff, so
+slow ramps read high thresholds, ON most of all, and at 70 C the slowest ramp gives no ON event.
+
+`make ramp` runs the ON and OFF thresholds at 1 nA at 0.05, 0.01 and 0.002 % per us of log
+intensity at the comparator outputs (`signoff/ramp/ramp.toml`, outside CI). Each release comes
+100 us into its ramp and 12 % of log intensity follows it. On commit c056664, extracted, ON and OFF
+in % for the two pixels of each direction (first ramp, second ramp):
+
+| corner | rate, % per us | ON | OFF |
+|---|---|---|---|
+| fast | 0.05 | 5.10, 5.10 | 5.22, 5.24 |
+| fast | 0.01 | 6.21, 6.25 | 5.12, 5.05 |
+| fast | 0.002 | none within 12.7 | 8.72, 8.88 |
+| slow_hot | 0.05 | 5.53, 5.46 | 4.94, 4.96 |
+| slow_hot | 0.01 | 6.05, 6.08 | 4.79, 4.74 |
+| slow_hot | 0.002 | none within 12.7 | 6.59, 6.66 |
+| tt | 0.05 | 6.16, 6.16 | 5.38, 5.38 |
+| tt | 0.01 | 5.79, 5.85 | 4.94, 4.86 |
+| tt | 0.002 | 5.68, 5.77 | 4.78, 4.69 |
+
+Two changes of stimulus give the same picture at fast: the schematic (ON 4.81, 5.14 and none; OFF
+4.93, 4.93 and 6.12, first ramp) and a release 400 us into each ramp in place of 100 us (ON 5.20,
+6.23 and none; OFF 5.15, 5.10 and 8.71, first ramp). Because no ON event comes at 0.002 % per us
+at fast and slow_hot, the bench's extractor stops there without a figure, and `make ramp` fails on
+the drawn pixel, as it must.
+
+We located the path with schematic runs of the same bench at fast (`signoff sim
+signoff/ramp/ramp.toml ramp --corner fast --schematic`) on copies of `cells/diffamp.spice`, for
+the pixels of the first ramp:
+
+| variant | ON at 0.05, 0.01, 0.002 | OFF at 0.05, 0.01, 0.002 |
+|---|---|---|
+| as drawn, well on vdiff | 4.81, 5.14, none | 4.93, 4.93, 6.12 |
+| no junction on the floating node (switch source and dummy at zero area and perimeter) | 4.54, 4.44, 4.69 | 4.74, 4.58, 4.65 |
+| the switch's junction removed, the dummy's kept | 4.66, 4.81, 7.84 | 4.85, 4.77, 5.38 |
+| the dummy's junctions removed, the switch's kept | 4.65, 4.72, 6.50 | 4.83, 4.73, 5.18 |
+| well on vdd | 4.39, 3.93, 2.82 | 4.67, 4.89, 8.80 |
+| gmin 1e-16 in place of 1e-15 | as drawn within 0.001 % | as drawn within 0.001 % |
+
+Both devices' diffusions on the floating node carry the leak, and nothing else does: the kit's
+cards model no gate current (igcmod and igbmod are 0), gmin plays no part, and vdiff is driven by
+the amplifier. With the well on vdd the junctions are reverse biased by about 0.8 V and leak a
+steady current into the floating node, which moves ON down and OFF up instead. Magic's extraction
+gives the floating node 1.0 um2 and 9.3 um of junction against 0.57 um2 and 5.4 um drawn (the
+dummy carries the node's whole junction once more), so the extracted pixel leaks about 1.7 times
+what the drawing would.
+
+At tt, where the junctions leak about ninety times less than at 70 C (from the kit's temperature
+terms), the thresholds still move by 8 % (ON) and 13 % (OFF) between 0.05 and 0.002 % per us, most
+of it between 0.05 and 0.01: the fastest rate reads high by the pixel's response time.
+
+### A well held at the floating node's level, tried and taken out
+
+Commit e333ac7 put the switch and both dummies in a well on vwell, a replica of the floating
+node's reset level: a W/L 1.5/3 PMOS diode on a W/L 2/8 NMOS at vbdiff, the amplifier in reset at
+half its current, drawn above the bias loads (the pixel grew to 54.60 um high). The floating
+node's junctions then see only the replica's offset, whatever vdiff does. vwell sat 3.2 mV below
+the floating node at fast and 2.9 mV above it at slow_hot in the column's operating point. DRC and
+LVS were clean and the layout fault was caught (`signoff run signoff/pixel.toml`); the pixel's own
+supply at tt rose from 116.3 nA to 125.6 nA. `make ramp`, extracted, in the same order:
+
+| corner | rate, % per us | ON | OFF |
+|---|---|---|---|
+| fast | 0.05 | 4.52, 4.52 | 4.74, 4.75 |
+| fast | 0.01 | 4.64, 4.68 | 4.22, 4.15 |
+| fast | 0.002 | 4.66, 4.76 | 3.81, 3.72 |
+| slow_hot | 0.05 | 4.87, 4.84 | 4.60, 4.62 |
+| slow_hot | 0.01 | 4.74, 4.77 | 4.23, 4.18 |
+| slow_hot | 0.002 | 4.31, 4.50 | 4.25, 4.20 |
+
+Every ramp fired, and the schematic agreed (ON 4.44, 4.34 and 4.48 %, OFF 4.63, 4.41 and 4.23 % at
+fast). The replica's offset still biased the junctions: with the well moved by a source in a copy
+of the merged netlist (ngspice on the signoff run's deck, fast), no offset gave ON 4.49, 4.26 and
+4.37 % and OFF 4.73, 4.29 and 4.10 %; 5 mV above the floating node gave ON 3.73 % at 0.002, 5 mV
+below gave OFF 3.62 %. With about 5 mV sigma between the amplifier and the replica (an estimate
+from the kit's area terms), a pixel one sigma out would still move by 10 to 13 % between 0.01 and
+0.002 % per us at 70 C. The loops bench gave 131.3 degrees for the differencing loop at fast.
+
+It was taken out (commit c58f88c) because a released pixel's floating node then has no DC path but
+femtoampere junctions to vwell, and the operating point fails wherever a bench solves it with pixels
+released. The step bench at tt stopped with "Too many iterations without convergence" after gmin and
+source stepping failed, and an operating-point run of its deck at ss and 0 C (at 1.8 V) failed too,
+while fast and ss at 70 C converged. An `.ic` of 0.9 V on the four floating nodes in
+`benches/column_bench.spice` (commit abbd63f) let the step deck run through at tt, since the readout
+resets every pixel from the first time point: `tools/step.py` on its trace gave 5.62 us and no bad
+event (5.60 us at fast in a run without the `.ic`). That run was still voided by signoff, because
+the `.ic` names each node twice, as extracted and as in the schematic, and ngspice warns of the
+absent one. The loops bench has no such way: its probed pixel is released for the AC analysis, and
+at tt no loop crossing was found. The old well on vdiff gave the floating node its DC path through
+the very leak that this note is about.
+
+The ramp dependence is therefore a datasheet limit, from the first table: at 70 C and 1 nA the ON
+threshold reads 9 to 22 % higher at 0.01 % per us than at 0.05 % per us, and a ramp of 0.002 % per
+us gives no ON event within 12.7 % while OFF reads 6.6 to 8.9 %. A mend needs both a well held at
+the floating node's level and a DC state for released pixels in every bench that solves an operating
+point with them, the loops bench's probed pixel included.
