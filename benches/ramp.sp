@@ -16,7 +16,7 @@ xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 vg vga vbpr v
 
 * LIGHT
 * Exponential ramps, so that log intensity moves at a constant rate. Pixels 0 and 2 rise from ta0 to
-* ta1 while 1 and 3 fall, then the reverse from tb0 to tb1. The mean moves by under 1 %.
+* ta1 while 1 and 3 fall, then the reverse from tb0 to tb1. The array's mean moves by under 0.1 %.
 bl0 l0 0 v=exp({slope}*(min(max(time, {ta0}), {ta1}) - {ta0}) - {slope}*(min(max(time, {tb0}), {tb1}) - {tb0}))
 bl1 l1 0 v=exp(-{slope}*(min(max(time, {ta0}), {ta1}) - {ta0}) + {slope}*(min(max(time, {tb0}), {tb1}) - {tb0}))
 bl2 l2 0 v=exp({slope}*(min(max(time, {ta0}), {ta1}) - {ta0}) - {slope}*(min(max(time, {tb0}), {tb1}) - {tb0}))
@@ -42,7 +42,7 @@ save v(l0) v(l1) v(l2) v(l3) v(dark) v(rq) v(on0) v(on1) v(on2) v(on3) v(off0) v
 foreach rate 0.05 0.01 0.002
   alterparam rate = $rate
   reset
-  * tb1 of the parameters above, with span 0.12
+  * tb1 of the parameters above; the post line of signoff/ramp/ramp.toml has the same stop times
   let tstop = 350e-6 + 2*0.12/($rate*1e4)
   tran 1u $&tstop
   let light0 = v(l0)*1e-9 + v(dark)
