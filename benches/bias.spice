@@ -9,6 +9,6 @@ ig ibg vss 20n
 idiff vdd ibdiff 20n
 * The comparator loads were set once at tt on the extracted pixel, so that the static ON and OFF
 * thresholds at 1 nA (light bench, 0.01 % per us) both read 5.2 %, and stay fixed at every corner.
-ion vdd ibon 18.3n
-ioff vdd iboff 21.2n
+ion vdd ibon 17.0n
+ioff vdd iboff 23.2n
 .ends

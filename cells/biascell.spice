@@ -32,7 +32,7 @@ xrsf ibsf vbsf sky130_fd_pr__res_generic_po w=0.33 l=1.65
 * W/L 4/8, the differencing amplifier's load unit
 xmdiff ibdiff ibdiff vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdiff ibdiff vbdiff sky130_fd_pr__res_generic_po w=0.33 l=1.65
-* three ON-load units of W/L 3/2 in series at ibon (0.92 I_diff): the pixel's one unit carries about 2.7 I_diff at a trip
+* three ON-load units of W/L 3/2 in series at ibon (0.85 I_diff): the pixel's one unit carries about 2.55 I_diff at a trip
 xmon1 ibon ibon non1 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmon2 non1 ibon non2 vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmon3 non2 ibon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -3,8 +3,8 @@
 * ON COMPARATOR
 * W/L 1.5/1.5: the differencing amplifier's unit, sigma Vt 3.9 mV
 xonp onx vdiff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* W/L 3/2: carries about 2.7 I_diff (ibon into a master of three such devices in series),
-* so ON trips about 54 mV below the reset level (tt).
+* W/L 3/2: carries about 2.55 I_diff (ibon into a master of three such devices in series),
+* so ON trips about 50 mV below the reset level (tt).
 * It idles in triode, where its channel capacitance loads onx and kicks vbon,
 * so its area is kept small (sigma Vt 1.4 mV, 1.9 mV at vdiff).
 xonn onx vbon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -14,7 +14,7 @@ xonn onx vbon vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps
 xoffpa offx vdiff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xoffpb offx vdiff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xoffpc offx vdiff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* W/L 4/8: one master copy at iboff (1.06 I_diff), so the three units trip about 63 mV above the reset
+* W/L 4/8: one master copy at iboff (1.16 I_diff), so the three units trip about 58 mV above the reset
 * level (tt); sigma Vt 0.6 mV (0.8 mV at vdiff)
 xoffn offx vboff vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
