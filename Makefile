@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range pixel plot model pnr clean
+.PHONY: all build layout merged pixel-figures step step10n threshold threshold-fast bench test check crossed array-size scene-range pixel plot model pnr clean
 
 all: build
 
@@ -113,6 +113,15 @@ scene-range: build
 	    --out build/signoff/scene-dim
 	-$(SIGNOFF) sim signoff/shrelo.toml scene --corner tt,slow,slow_hot,fast --at bright=$(BRIGHT_RATIOS) -j 2 \
 	    --out build/signoff/scene-bright
+
+# the threshold on 16 % ramps at 0.1 % per us with a reversal, every event listed after the figures
+FAST_CORNERS := tt,slow,slow_hot,fast
+
+threshold-fast: build
+	$(SIGNOFF) sim signoff/records/threshold_fast.toml threshold_fast --corner $(FAST_CORNERS) -j 2 \
+	    --out build/signoff/threshold-fast
+	@for corner in $$(echo $(FAST_CORNERS) | tr , ' '); do echo "== $$corner"; \
+	  cat build/signoff/threshold-fast/spec/threshold_fast/$$corner/post.log; done
 
 # NOT BUILT YET
 model pnr:
