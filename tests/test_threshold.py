@@ -1,11 +1,12 @@
 import pytest
 
-from conftest import CASES, assert_fails, run_tool
+from conftest import CASES, assert_fails, run_tool, truncated
 from tools import threshold
 from tools.events import Event
 
 READOUT = ["--vdd", 1.8, "--tstop", 60e-6]
 COMPARATORS = ["--vdd", 1.8, "--tstop", 150e-6, "--source", "comparators"]
+ONE_WAY = ["--vdd", 1.8, "--tstop", 450e-6, "--on", "0,2", "--off", "1,3"]
 
 
 def figures(result):
@@ -132,3 +133,76 @@ def test_contrast_formula():
     assert threshold.contrast_pct("ON", 1e-9, 1.05e-9) == pytest.approx(5.0)
     assert threshold.contrast_pct("OFF", 1e-9, 0.95e-9) == pytest.approx(5.0)
     assert threshold.contrast_pct("OFF", 1e-9, 1.05e-9) == pytest.approx(-5.0)
+
+
+# FIRST EVENT AFTER THE FIRST RELEASE
+
+@pytest.mark.parametrize("case, on, off", [
+    ("threshold_slow_a.dat", 7.6, 3.4),  # worst ON near the top and first, OFF near the bottom
+    ("threshold_slow_b.dat", 3.3, 7.7),  # worst ON near the bottom and last, OFF near the top
+])
+def test_one_way_least_margin(case, on, off):
+    result = figures(run_tool(threshold, ONE_WAY + [CASES / case]))
+    assert result == {"on_pct": pytest.approx(on, rel=1e-3),
+                      "off_pct": pytest.approx(off, rel=1e-3)}
+
+
+def test_one_way_counts_only_the_first_event_from_the_first_release():
+    result = run_tool(threshold, ONE_WAY + [CASES / "threshold_slow_a.dat"])
+    counted = {}
+    notes = []
+    for line in result.out.splitlines():
+        fields = line.split()
+        if fields[-1] == "%":
+            counted[int(fields[4])] = (fields[2], float(fields[5]))
+        elif "not counted" in line:
+            notes.append(line.split(",", 1)[1].strip())
+    assert counted == {3: ("OFF", 3.4), 1: ("OFF", 5.0), 2: ("ON", 5.2), 0: ("ON", 7.6)}
+    assert notes == ["before its pixel's first release",
+                     "not the first event after the first release"]
+
+
+def test_one_way_missing_event_fails():
+    result = run_tool(threshold, ONE_WAY + [CASES / "threshold_slow_no_event.dat"])
+    assert_fails(result, "no counted first event after the first release for pixel 3 OFF")
+
+
+def test_one_way_wrong_sign_fails():
+    result = run_tool(threshold, ONE_WAY + [CASES / "threshold_slow_wrong_sign.dat"])
+    assert_fails(result, "pixel 1 OFF")
+    assert "wrong sign, OFF expected" in result.out
+
+
+def test_one_way_pixel_out_of_reset_at_start_fails():
+    result = run_tool(threshold, ONE_WAY + [CASES / "threshold_slow_free.dat"])
+    assert_fails(result, "pixel 2 is not in reset at the start")
+
+
+def test_one_way_truncated_fails(tmp_path):
+    result = run_tool(threshold, ONE_WAY + [truncated(CASES / "threshold_slow_a.dat", tmp_path)])
+    assert_fails(result, "truncated")
+
+
+def test_one_way_swapped_lists_fail():
+    swapped = ["--vdd", 1.8, "--tstop", 450e-6, "--on", "1,3", "--off", "0,2"]
+    result = run_tool(threshold, swapped + [CASES / "threshold_slow_a.dat"])
+    assert_fails(result, "pixel 0 OFF, pixel 1 ON, pixel 2 OFF, pixel 3 ON")
+
+
+@pytest.mark.parametrize("options", [
+    ["--on", "0,2"],
+    ["--off", "1,3"],
+    ["--on", "0,1", "--off", "1,3"],
+    ["--on", "0,2", "--off", "1,3", "--pixels", "0,1"],
+    ["--on", "0,2", "--off", "1,3", "--pixel", 0, "--first"],
+])
+def test_one_way_usage_errors(options):
+    argv = ["--vdd", 1.8, "--tstop", 450e-6] + options + [CASES / "threshold_slow_a.dat"]
+    assert run_tool(threshold, argv).code == 2
+
+
+def test_least_margin_over_both_signs():
+    results = [made(5.0, "ON"), made(7.4, "OFF"), made(3.4, "ON"), made(6.0, "OFF")]
+    assert threshold.least_margin(results, None, 3.0, 8.0) is results[2]
+    results = [made(3.8, "ON"), made(7.5, "OFF")]
+    assert threshold.least_margin(results, None, 3.0, 8.0) is results[1]

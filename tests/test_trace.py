@@ -96,6 +96,8 @@ def test_trace_command_lists_edges():
 TOOLS = {
     "events": (events, ["--tstop", 60e-6], "threshold_a.dat", "ev_addr1"),
     "threshold": (threshold, ["--tstop", 60e-6], "threshold_a.dat", "rst2"),
+    "threshold one way": (threshold, ["--tstop", 450e-6, "--on", "0,2", "--off", "1,3"],
+                          "threshold_slow_a.dat", "rst3"),
     "threshold first": (threshold, ["--tstop", 150e-6, "--source", "comparators",
                                     "--pixel", 2, "--first"], "mismatch.dat", "off2"),
     "step": (step, ["--tstop", 80e-6], "step_up_slow.dat", "ev_sign"),

@@ -122,6 +122,31 @@ def threshold_readout(path, tstop, runs, stray=()):
     write(path, tstop, columns)
 
 
+def threshold_first_release(path, tstop, pixels, free=(), stray=()):
+    """Readout trace of one-way ramps, every pixel in reset from the start of the trace.
+
+    pixels maps a pixel to (sign, release us, light at release, events), where events
+    are (us, sign, contrast % from that release). The light ramps from 1 nA at the start
+    and is exact at the breakpoints. Each event resets its pixel 0.2 us later for 8 us, as
+    the readout does. Pixels in free start out of reset. Stray events are (us, pixel, sign).
+    """
+    columns = {}
+    events = []
+    for pixel, (sign, release, at_release, own) in pixels.items():
+        light, reset = Pwl(1e-9), Digital(high=pixel not in free)
+        light.to(release * US, at_release)
+        reset.set(release * US, False)
+        for when, event_sign, contrast in own:
+            light.to(when * US, light_at(at_release, sign, contrast))
+            reset.set(when * US + 0.2 * US, True).set(when * US + 8.2 * US, False)
+            events.append((when * US, pixel, event_sign))
+        columns[f"light{pixel}"] = light.hold(tstop)
+        columns[f"rst{pixel}"] = reset
+    events += [(when * US, pixel, sign) for when, pixel, sign in stray]
+    columns.update(readout(events))
+    write(path, tstop, columns)
+
+
 def threshold_comparators(path, tstop, level, pixels):
     """Comparator trace with bench reset pulses.
 
@@ -245,6 +270,27 @@ def main(folder):
         (2, "ON", 4.5, 7, 24), (2, "OFF", 5.0, 28, 45),
         (3, "ON", 6.5, 25, 46),
     ])
+
+    slow = {
+        0: ("ON", 199, 1.082e-9, [(350, "ON", 7.6), (420, "ON", 10.0)]),
+        1: ("OFF", 199, 0.924e-9, [(330, "OFF", 5.0)]),
+        2: ("ON", 199, 1.082e-9, [(335, "ON", 5.2)]),
+        3: ("OFF", 199, 0.924e-9, [(300, "OFF", 3.4)]),
+    }
+    threshold_first_release(folder / "threshold_slow_a.dat", 450 * US, slow,
+                            stray=[(100, 2, "OFF")])
+    threshold_first_release(folder / "threshold_slow_b.dat", 450 * US, {
+        0: ("ON", 199, 1.082e-9, [(340, "ON", 5.5)]),
+        1: ("OFF", 199, 0.924e-9, [(380, "OFF", 7.7), (440, "OFF", 2.0)]),
+        2: ("ON", 199, 1.082e-9, [(290, "ON", 3.3)]),
+        3: ("OFF", 199, 0.924e-9, [(345, "OFF", 4.6)]),
+    })
+    threshold_first_release(folder / "threshold_slow_no_event.dat", 450 * US,
+                            {pixel: slow[pixel] for pixel in (0, 1, 2)}
+                            | {3: ("OFF", 199, 0.924e-9, [])})
+    threshold_first_release(folder / "threshold_slow_wrong_sign.dat", 450 * US,
+                            slow | {1: ("OFF", 199, 0.924e-9, [(310, "ON", -4.0)])})
+    threshold_first_release(folder / "threshold_slow_free.dat", 450 * US, slow, free=[2])
 
     threshold_comparators(folder / "mismatch.dat", 150 * US, 1e-9, {
         0: [("ON", 4.2), ("OFF", 5.7)],

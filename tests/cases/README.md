@@ -14,6 +14,11 @@ and commit the result. The test `test_cases_match_their_generator` fails when a 
 | threshold_b.dat | the same with the worst ON near the lower limit and the worst OFF near the upper one |
 | threshold_outside.dat | values outside the window on both sides, for each sign |
 | threshold_no_off.dat | pixel 3 has no OFF event |
+| threshold_slow_a.dat | one-way ramps from a release long after the ramp's start: ON on pixels 0 and 2 with the worst first and near the upper limit, OFF on pixels 1 and 3 with the worst last and near the lower one, a second event of pixel 0 after its first, and an event of pixel 2 before its first release |
+| threshold_slow_b.dat | the same with the worst ON last and near the lower limit, the worst OFF first and near the upper one, and a second event of pixel 1 |
+| threshold_slow_no_event.dat | pixel 3 has no event |
+| threshold_slow_wrong_sign.dat | pixel 1, on a falling ramp, gives ON first |
+| threshold_slow_free.dat | pixel 2 is out of reset at the start of the trace |
 | mismatch.dat | comparator threshold run with bench reset pulses, repeated edges after a release, an edge before the first release and one during reset |
 | light_10p.dat, light_100p.dat, light_1n.dat, light_10n.dat | comparator threshold runs at four light levels |
 | light_10n_no_off.dat | pixel 3 has no OFF threshold at 10 nA |
