@@ -27,7 +27,7 @@ def level_list(text):
 # MEASUREMENT
 
 def level_thresholds(path, arguments):
-    """First ON and OFF threshold of every pixel in one trace, keyed by (pixel, sign)."""
+    """First ON and OFF result of every pixel in one trace, keyed by (pixel, sign)."""
     pixels = arguments.pixels
     trace = tracefile.load(path, arguments.tstop, threshold.needed_columns("comparators", pixels))
     events = eventlist.from_comparators(trace, arguments.vdd, pixels)
@@ -40,7 +40,7 @@ def level_thresholds(path, arguments):
     values = {}
     for pixel in pixels:
         for sign, result in threshold.first_thresholds(results, pixel).items():
-            values[pixel, sign] = result.contrast
+            values[pixel, sign] = result
     return values
 
 
@@ -76,7 +76,9 @@ def parser():
                     "lightN). For each level and pixel the first ON and OFF "
                     "threshold after a reset release is taken, and dev_pct is the "
                     "largest 100*|theta/theta_reference - 1| over the other levels, "
-                    "both signs and the --pixels. The command fails, printing no "
+                    "both signs and the --pixels. window_pct is the threshold, of either "
+                    "sign at any level, with the least margin to the --window limits "
+                    "(negative margin outside). The command fails, printing no "
                     "figure, on a broken or truncated trace, a level of --levels "
                     "without a trace, or a pixel without an ON or OFF threshold at "
                     "any level.")
@@ -88,16 +90,25 @@ def parser():
                              "must all have a trace and no others; default the labels given")
     parser.add_argument("--pixels", type=tracefile.pixel_list, default=eventlist.ALL_PIXELS,
                         help="pixels measured; default 0,1,2,3")
+    parser.add_argument("--window", type=float, nargs=2, default=[3.0, 8.0],
+                        metavar=("LOW", "HIGH"),
+                        help="limits in percent for window_pct; default 3 8")
     parser.add_argument("traces", nargs="+", type=labelled_trace, metavar="LABEL=FILE",
                         help="one wrdata file per light level")
     return parser
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    command = parser()
+    arguments = command.parse_args(argv)
+    low, high = arguments.window
+    if not low < high:
+        command.error("--window needs LOW below HIGH")
     try:
         levels, traces = ordered_levels(arguments)
-        values = {level: level_thresholds(traces[level], arguments) for level in levels}
+        results = {level: level_thresholds(traces[level], arguments) for level in levels}
+        values = {level: {key: result.contrast for key, result in results[level].items()}
+                  for level in levels}
         reference = values[arguments.reference]
         zero = [f"pixel {pixel} {sign}" for (pixel, sign), value in reference.items()
                 if value == 0]
@@ -120,7 +131,11 @@ def main(argv=None):
             worst = max(worst, on_dev, off_dev)
             print(f"{line}{on_dev:>10.2f}{off_dev:>11.2f}")
 
+    every = [result for level in levels for result in results[level].values()]
+    window = threshold.least_margin(every, None, low, high)
+
     tracefile.print_figure("dev_pct", worst)
+    tracefile.print_figure("window_pct", window.contrast)
     return 0
 
 

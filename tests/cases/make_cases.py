@@ -315,6 +315,17 @@ def main(folder):
             pixels[3] = [("ON", reference_on[3])]
             threshold_comparators(folder / "light_10n_no_off.dat", 120 * US, level, pixels)
 
+    # threshold window: one value near or beyond a limit at 10 nA, the rest mid-window
+    window = {
+        "high": {0: 5.0, 1: 7.7, 2: 5.5, 3: 4.6},
+        "above": {0: 8.6, 1: 5.0, 2: 2.9, 3: 5.0},
+        "below": {0: 5.0, 1: 8.2, 2: 5.0, 3: 2.4},
+    }
+    for label, values in window.items():
+        pixels = {pixel: [("ON", value), ("OFF", 5.0)] if pixel % 2 == 0
+                  else [("OFF", value), ("ON", 5.0)] for pixel, value in values.items()}
+        threshold_comparators(folder / f"light_10n_{label}.dat", 120 * US, 1e-8, pixels)
+
     up_steps = [(10, 0, True), (10, 1, False), (20, 2, True), (20, 3, False),
                 (40, 0, False), (40, 1, True), (50, 2, False), (50, 3, True)]
     up_events = [(12.6, 0, "ON"), (15.9, 0, "ON"), (12.1, 1, "OFF"), (22.2, 2, "ON"),

@@ -22,6 +22,7 @@ and commit the result. The test `test_cases_match_their_generator` fails when a 
 | mismatch.dat | comparator threshold run with bench reset pulses, repeated edges after a release, an edge before the first release and one during reset |
 | light_10p.dat, light_100p.dat, light_1n.dat, light_10n.dat | comparator threshold runs at four light levels |
 | light_10n_no_off.dat | pixel 3 has no OFF threshold at 10 nA |
+| light_10n_high.dat, light_10n_above.dat, light_10n_below.dat | comparator threshold runs at 10 nA with one threshold at 7.7 %, at 8.6 % (and one at 2.9 %), or at 2.4 % (and one at 8.2 %), the others mid-window |
 | step_up_slow.dat | paired 20% steps with the up step slowest, a second event of one step, a slow ramp and a small fast change that are not steps |
 | step_down_slow.dat | the same with the down step slowest |
 | step_bad.dat | three events without a matching step |
