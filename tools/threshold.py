@@ -16,6 +16,10 @@ from tools.trace import ExtractError
 
 SIGNS = ("ON", "OFF")
 
+# The readout raises pix_rst about 1 ns after the operating point, at its first evaluation, so
+# a pixel's hold from the start of the trace is checked from this time on.
+HOLD_FROM = 0.1e-6  # s
+
 
 class Threshold(NamedTuple):
     event: Event
@@ -89,10 +93,11 @@ def measure_first_release(trace, events, signs, vdd):
     those pixels is listed as not counted.
     """
     for pixel in signs:
-        if not trace.is_high(f"rst{pixel}", trace.start, vdd):
+        if not trace.is_high(f"rst{pixel}", trace.start + HOLD_FROM, vdd):
             raise ExtractError(f"pixel {pixel} is not in reset at the start of the trace, "
                                "so its first release is unknown")
-    releases = {pixel: trace.falling_edges(f"rst{pixel}", vdd)[:1] for pixel in signs}
+    releases = {pixel: [when for when in trace.falling_edges(f"rst{pixel}", vdd)
+                        if when > trace.start + HOLD_FROM][:1] for pixel in signs}
     asserts = {pixel: trace.rising_edges(f"rst{pixel}", vdd) for pixel in signs}
     taken = set()
     results = []

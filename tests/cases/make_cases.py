@@ -123,17 +123,21 @@ def threshold_readout(path, tstop, runs, stray=()):
 
 
 def threshold_first_release(path, tstop, pixels, free=(), stray=()):
-    """Readout trace of one-way ramps, every pixel in reset from the start of the trace.
+    """Readout trace of one-way ramps, every pixel in reset from 1 ns into the trace.
 
     pixels maps a pixel to (sign, release us, light at release, events), where events
     are (us, sign, contrast % from that release). The light ramps from 1 nA at the start
-    and is exact at the breakpoints. Each event resets its pixel 0.2 us later for 8 us, as
-    the readout does. Pixels in free start out of reset. Stray events are (us, pixel, sign).
+    and is exact at the breakpoints. As in the readout, every pixel starts out of reset at
+    the operating point and is put in reset 1 ns later, and each event resets its pixel
+    0.2 us later for 8 us. Pixels in free are not put in reset at the start. Stray events
+    are (us, pixel, sign).
     """
     columns = {}
     events = []
     for pixel, (sign, release, at_release, own) in pixels.items():
-        light, reset = Pwl(1e-9), Digital(high=pixel not in free)
+        light, reset = Pwl(1e-9), Digital()
+        if pixel not in free:
+            reset.set(1e-9, True)
         light.to(release * US, at_release)
         reset.set(release * US, False)
         for when, event_sign, contrast in own:
