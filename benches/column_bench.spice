@@ -1,6 +1,6 @@
 * COLUMN WITH READOUT
-* The clock runs from 1 us; the bias cell starts settled from the operating point. The deck drives
-* the light sources vl0 to vl3 and lrest (one nA a volt).
+* The clock runs from clock_start and rst_n rises 1 us later; the bias cell starts settled from the
+* operating point. The deck drives the light sources l0 to l3 and lrest (one nA a volt).
 * The clock forces about 40 time points a cycle on the whole column, and KLU solves each of them
 * in two thirds of the time that ngspice's default sparse solver takes on this netlist. (ngspice
 * has no noise analysis under KLU, so the option stays in the clocked decks.)
@@ -19,8 +19,12 @@ xcol pd0 pd1 pd2 pd3 clk rst_n ready ev_valid ev_sign ev_addr0 ev_addr1
 
 * CLOCK, RESET AND READY
 * pulses through kit buffers on the logic supply, which give them the edges of the chip's own drivers
-vclk clksrc 0 pulse(0 {vdd} 1u 0.1n 0.1n 9.9n 20n)
-vrst rstsrc 0 pwl(0 0 2u 0 2.002u {vdd})
+* A deck may set clock_start later to run a ramp cheaply first: the readout holds every pixel in
+* reset from its first evaluation, and a microsecond before the clock takes 500 time points of 2 ns
+* against about 2000 clocked.
+.param clock_start=1u
+vclk clksrc 0 pulse(0 {vdd} {clock_start} 0.1n 0.1n 9.9n 20n)
+vrst rstsrc 0 pwl(0 0 {clock_start+1u} 0 {clock_start+1.002u} {vdd})
 vready readysrc 0 {vdd}
 xdclk clksrc 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 xdrst rstsrc 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2

@@ -1,21 +1,31 @@
-Shrelo threshold: slow complementary ramps through the readout
+Shrelo threshold: slow complementary ramps of log intensity through the readout
 .include benches/column_bench.spice
 
+* TIMING
+* The readout holds every pixel in reset until about 9 us after clock_start, so each pixel is
+* released about 197 us into its ramp, long after its front end tracks it. The clocked part then
+* holds at least 9 % of ramp after that release, and the ramps span 16 % each way from their start.
+.param rate=400                  ; log intensity per second, 0.04 % per us
+.param ramp_start=2u
+.param clock_start=190u
+.param clocked=260u
+.csparam tstop={clock_start + clocked}
+
 * LIGHT
-* Pixels 0 and 2 ramp from 1 nA up 16 % while 1 and 3 ramp down 16 %, then the reverse from there,
-* each ramp over 160 us, so the column mean stays at 1 nA. The first ramp starts while the pixels
-* are still in their power-on reset, so the front end tracks it before the first release.
-vl0 l0 0 pwl(0 1 2u 1 162u 1.16 172u 1.16 332u 0.9744)
-vl1 l1 0 pwl(0 1 2u 1 162u 0.84 172u 0.84 332u 1.0256)
-vl2 l2 0 pwl(0 1 2u 1 162u 1.16 172u 1.16 332u 0.9744)
-vl3 l3 0 pwl(0 1 2u 1 162u 0.84 172u 0.84 332u 1.0256)
+* Pixels 0 and 2 ramp up and 1 and 3 down, each one way only, as exponentials of time, so that
+* every pixel sees the same contrast per microsecond all along its ramp. The array mean rises by
+* about 0.1 % by the end, because the pairs carry exp(x) and exp(-x) times 1 nA.
+bl0 l0 0 v=exp(rate*max(time - ramp_start, 0))
+bl1 l1 0 v=exp(-rate*max(time - ramp_start, 0))
+bl2 l2 0 v=exp(rate*max(time - ramp_start, 0))
+bl3 l3 0 v=exp(-rate*max(time - ramp_start, 0))
 vlrest lrest 0 1
 
 .control
 set num_threads=1
 save v(l0) v(l1) v(l2) v(l3) v(dark) v(ev_valid) v(ev_sign) v(ev_addr0) v(ev_addr1)
 + v(pix_rst0) v(pix_rst1) v(pix_rst2) v(pix_rst3)
-tran 2n 335u
+tran 2n $&tstop
 let light0 = v(l0)*1e-9 + v(dark)
 let light1 = v(l1)*1e-9 + v(dark)
 let light2 = v(l2)*1e-9 + v(dark)
