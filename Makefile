@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout merged pixel-figures step step10n threshold bench test check crossed array-size scene-range dark ramp pixel plot model pnr clean
+.PHONY: all build layout merged pixel-figures step step10n threshold threshold-fast bench test check crossed array-size scene-range dark ramp pixel plot model pnr clean
 
 all: build
 
@@ -129,6 +129,15 @@ RAMP_CORNERS ?= fast,slow_hot
 
 ramp: build
 	$(SIGNOFF) sim signoff/ramp/ramp.toml ramp --corner $(RAMP_CORNERS) -j 2 --out build/signoff/ramp
+
+# the threshold on 16 % ramps at 0.1 % per us with a reversal, every event listed after the figures
+FAST_CORNERS := tt,slow,slow_hot,fast
+
+threshold-fast: build
+	$(SIGNOFF) sim signoff/records/threshold_fast.toml threshold_fast --corner $(FAST_CORNERS) -j 2 \
+	    --out build/signoff/threshold-fast
+	@for corner in $$(echo $(FAST_CORNERS) | tr , ' '); do echo "== $$corner"; \
+	  cat build/signoff/threshold-fast/spec/threshold_fast/$$corner/post.log; done
 
 # NOT BUILT YET
 pnr:
