@@ -15,7 +15,7 @@ def test_every_device_is_multiplied_once():
     for line in devices:
         assert len(re.findall(r"\bm=", line)) == 1, line
         assert "count" in line, line
-    assert any("w=1 l=1 m={count*4}" in line for line in devices)
+    assert any("w=8 l=1 m={count*4}" in line for line in devices)
 
 
 def test_device_count_matches_the_blocks():
