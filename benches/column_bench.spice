@@ -19,9 +19,9 @@ xcol pd0 pd1 pd2 pd3 clk rst_n ready ev_valid ev_sign ev_addr0 ev_addr1
 
 * CLOCK, RESET AND READY
 * pulses through kit buffers on the logic supply, which give them the edges of the chip's own drivers
-* A deck may set clock_start later to run a ramp cheaply first: the readout holds every pixel in
-* reset from its first evaluation, and a microsecond before the clock takes 500 time points of 2 ns
-* against about 2000 clocked.
+* A deck may set clock_start later to run a ramp before any pixel is released, because the readout
+* holds every pixel in reset from its first evaluation. A microsecond before the clock still takes
+* 500 time points of 2 ns, against about 2050 clocked.
 .param clock_start=1u
 vclk clksrc 0 pulse(0 {vdd} {clock_start} 0.1n 0.1n 9.9n 20n)
 vrst rstsrc 0 pwl(0 0 {clock_start+1u} 0 {clock_start+1.002u} {vdd})

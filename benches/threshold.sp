@@ -8,8 +8,8 @@ Shrelo threshold: slow complementary ramps of log intensity through the readout
 .param rate=400                  ; log intensity per second, 0.04 % per us
 .param ramp_start=2u
 .param clock_start=190u
-.param clocked=260u
-.csparam tstop={clock_start + clocked}
+.param stop=450u                 ; 260 us clocked
+.csparam tstop={stop}
 
 * LIGHT
 * Pixels 0 and 2 ramp up and 1 and 3 down, each one way only, as exponentials of time, so that

@@ -349,3 +349,75 @@ as m. `signoff sim` of the mismatch bench at tt then gave 0.77 % (ON) and 0.45 %
 sigma rests mostly on single devices that the merge leaves alone (the ON comparator's input, the
 amplifier's input, C2), and each of these figures is a 30-sample sigma, whose own standard
 error is about 13 %; the run that separates the seed-to-seed spread from the netlists was not made.
+
+## The fast threshold ramp read the pixel's lag after its reversal
+
+The threshold bench ramped pixels 0 and 2 up by 16 % over 160 us (0.1 % per us, linear in
+current) while pixels 1 and 3 ramped down, held for 10 us and then reversed. The readout resets a
+pixel after every event, and the extractor counted the first event of each sign after every
+release. The rows take the value with the least margin to the window, and that was always the
+first event after the reversal. Event lists of this deck (`make threshold-fast`,
+`signoff sim signoff/records/threshold_fast.toml threshold_fast --corner tt,slow`, extracted pixel,
+on the design of commit f9bc792), with the contrast from each event's last release:
+
+| tt: time (us) | pixel | sign | contrast (%) | slow: time (us) | pixel | sign | contrast (%) |
+|---|---|---|---|---|---|---|---|
+| 69.22 | 1 | OFF | 5.966 | 70.16 | 1 | OFF | 6.061 |
+| 69.24 | 3 | OFF | 5.968 | 70.18 | 3 | OFF | 6.063 |
+| 70.90 | 0 | ON | 6.037 | 74.50 | 0 | ON | 6.395 |
+| 70.92 | 2 | ON | 6.039 | 74.52 | 2 | ON | 6.397 |
+| 133.50 | 1 | OFF | 6.084 | 135.48 | 1 | OFF | 6.203 |
+| 133.52 | 3 | OFF | 6.084 | 135.50 | 3 | OFF | 6.203 |
+| 144.86 | 0 | ON | 6.123 | 152.06 | 0 | ON | 6.436 |
+| 144.88 | 2 | ON | 6.123 | 152.08 | 2 | ON | 6.436 |
+| 244.42 | 0 | OFF | 6.507 | 239.20 | 0 | OFF | 6.565 |
+| 244.44 | 2 | OFF | 6.511 | 239.22 | 2 | OFF | 6.569 |
+| 244.60 | 3 | ON | 7.410 | 245.38 | 3 | ON | 7.763 |
+| 244.62 | 1 | ON | 7.410 | 245.40 | 1 | ON | 7.763 |
+| 302.04 | 3 | ON | 6.141 | 304.02 | 0 | OFF | 6.142 |
+| 302.06 | 1 | ON | 6.141 | 304.04 | 2 | OFF | 6.142 |
+| 308.32 | 0 | OFF | 6.077 | 307.88 | 3 | ON | 6.763 |
+| 308.34 | 2 | OFF | 6.077 | 307.90 | 1 | ON | 6.763 |
+
+The figures were ON 7.41 % and OFF 6.51 % at tt, and ON 7.76 % and OFF 6.57 % at slow, as in the
+whole clean-clone run on commit 1496e41.
+
+Cause. Pixels 1 and 3 were released at about 141.5 us, 20.5 us before their ramp turned. The light
+then fell by another 2.4 %, and the ON event came once it had risen 10.0 % from its lowest point,
+7.41 % above the light at the release. Across a turn the front end's lag no longer cancels between
+release and event: at the release the pixel still sees the earlier, higher light, and at the event
+the earlier, lower light, so both lags add to the contrast. The monotonic ON events of the same run
+read 6.04 to 6.14 % at tt, so the turn added about 1.3 %, which is the lag of roughly 5 us at each end
+at 0.12 % per us (an inference from these lists, not isolated by a run). On a monotonic ramp the lag
+cancels and only the latency after the trip adds its rate times latency, about 0.6 % at 0.1 % per us
+and a quarter of that at 0.04 % per us.
+
+Fix. The threshold bench now ramps log intensity at 0.04 % per us as an exponential of time, one way
+for each pixel (0 and 2 up, 1 and 3 down) and with no reversal. The clock starts at 190 us, so the
+readout holds the pixels in reset while the ramps run for about 197 us before the first release,
+and 251 us of clocked ramp follow it (9.5 % down, 10.6 % up), against 335 us clocked before. The
+ramps span 16.4 % down and 19.6 % up from their start. The extractor takes each pixel's first event
+after its first release, which must have the sign of the pixel's ramp. The old deck stays as the
+datasheet's record of the threshold after a reversal on a 0.1 % per us ramp.
+
+Event lists of the new bench (`signoff sim signoff/shrelo.toml threshold --corner tt,slow`,
+extracted pixel, design of commit f9bc792), every pixel released at 199.04 us:
+
+| corner | time (us) | pixel | sign | contrast (%) |
+|---|---|---|---|---|
+| tt | 334.88 | 1 | OFF | 5.289 |
+| tt | 334.90 | 3 | OFF | 5.289 |
+| tt | 342.94 | 0 | ON | 5.925 |
+| tt | 342.96 | 2 | ON | 5.926 |
+| slow | 338.02 | 1 | OFF | 5.407 |
+| slow | 338.04 | 3 | OFF | 5.408 |
+| slow | 349.64 | 0 | ON | 6.209 |
+| slow | 349.66 | 2 | ON | 6.210 |
+
+The figures are ON 5.93 % and OFF 5.29 % at tt, and ON 6.21 % and OFF 5.41 % at slow, against
+7.41 % and 6.51 %, and 7.76 % and 6.57 %, from the fast deck. No pixel fires twice, because the
+ramp left after a second release is at most 4.2 %. Each run had two simulations of its own and others'
+on the machine: the fast deck took 98 minutes at tt and 99 at slow (689,675 time points at tt), the
+new bench 112 and 109 minutes (631,901 time points at tt). The 190 us before the clock are not
+cheap, because `tran 2n` caps the step at 2 ns: they take 95,028 points at tt, 500 a microsecond against
+2065 a clocked microsecond, so the new bench saves only a tenth of the time points.
