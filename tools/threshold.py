@@ -159,7 +159,7 @@ def first_thresholds(results, pixel):
 
 
 def least_margin(results, sign, low, high):
-    """The counted result of a sign (None for either) closest to, or furthest beyond, a window limit."""
+    """The counted result of a sign (either for None) closest to, or furthest beyond, a limit."""
     worst = None
     worst_margin = None
     for result in results:
