@@ -560,34 +560,6 @@ us gives no ON event within 12.7 % while OFF reads 6.6 to 8.9 %. A mend needs bo
 the floating node's level and a DC state for released pixels in every bench that solves an operating
 point with them, the loops bench's probed pixel included.
 
-## The thresholds were not centred
-
-The comparator loads dated from the schematic, before the pixel was drawn, and the ON and OFF
-trips sat at about 46 and 57 mV from the reset level. The static thresholds at 1 nA then read
-about 11 % apart at tt on the extraction. We set ibon and iboff once at tt on the extracted pixel,
-after the mirror unit and the ramp-rate work, from runs of the light bench's 1 nA level alone
-(0.01 % per us, comparator outputs; scratch copies of its deck). Each threshold is listed for the
-pixel of the first ramp and of the second:
-
-| ibon, iboff (nA) | reset switch's well | ON (%) | OFF (%) |
-|---|---|---|---|
-| 16.8, 25.8 | replica reference | 4.71, 4.67 | 4.22, 4.20 |
-| 19.0, 18.0 | replica reference | 5.43, 5.37 | 6.10, 6.05 |
-| 20.0, 19.5 | replica reference | 5.74, 5.67 | 5.68, 5.65 |
-| 20.5, 17.0 | replica reference | 5.96, 5.81 | 6.39, 6.34 |
-| 18.3, 21.2 | replica reference | 5.24, 5.16 | 5.25, 5.22 |
-| 18.3, 21.2 | vdiff | 5.69, 5.61 | 5.68, 5.64 |
-| 16.6, 23.8 | vdiff | 5.07, 5.01 | 5.03, 5.00 |
-| 17.0, 23.2 | vdiff | 5.22, 5.15 | 5.17, 5.14 |
-
-The thresholds move by about 6 % of contrast per e-fold of ibon and -5 % per e-fold of iboff. The
-first set was made with the replica well of the note on the floating node's junctions, which came
-out again, so the loads were set a second time on the final circuit: 17.0 nA and 23.2 nA, at every
-corner. The OFF load stays above I_diff (1.16 times), so the OFF output still falls with at least
-I_diff. The model bench's probe sweep at tt puts the trips at 49.5 mV (ON) and 58.0 mV (OFF) from
-the reset level. At fast the same 1 nA run gives ON 5.59 % on the first ramp and 4.91 % on the
-second, the ramp history of the leak across C2, and OFF 5.26 and 5.23 %.
-
 ## The fast threshold ramp read the pixel's lag after its reversal
 
 The threshold bench ramped pixels 0 and 2 up by 16 % over 160 us (0.1 % per us, linear in
@@ -659,3 +631,31 @@ on the machine: the fast deck took 98 minutes at tt and 99 at slow (689,675 time
 new bench 112 and 109 minutes (631,901 time points at tt). The 190 us before the clock are not
 cheap, because `tran 2n` caps the step at 2 ns: they take 95,028 points at tt, 500 a microsecond against
 2065 a clocked microsecond, so the new bench saves only a tenth of the time points.
+
+## The thresholds were not centred
+
+The comparator loads dated from the schematic, before the pixel was drawn, and the ON and OFF
+trips sat at about 46 and 57 mV from the reset level. The static thresholds at 1 nA then read
+about 11 % apart at tt on the extraction. We set ibon and iboff once at tt on the extracted pixel,
+after the mirror unit and the ramp-rate work, from runs of the light bench's 1 nA level alone
+(0.01 % per us, comparator outputs; scratch copies of its deck). Each threshold is listed for the
+pixel of the first ramp and of the second:
+
+| ibon, iboff (nA) | reset switch's well | ON (%) | OFF (%) |
+|---|---|---|---|
+| 16.8, 25.8 | replica reference | 4.71, 4.67 | 4.22, 4.20 |
+| 19.0, 18.0 | replica reference | 5.43, 5.37 | 6.10, 6.05 |
+| 20.0, 19.5 | replica reference | 5.74, 5.67 | 5.68, 5.65 |
+| 20.5, 17.0 | replica reference | 5.96, 5.81 | 6.39, 6.34 |
+| 18.3, 21.2 | replica reference | 5.24, 5.16 | 5.25, 5.22 |
+| 18.3, 21.2 | vdiff | 5.69, 5.61 | 5.68, 5.64 |
+| 16.6, 23.8 | vdiff | 5.07, 5.01 | 5.03, 5.00 |
+| 17.0, 23.2 | vdiff | 5.22, 5.15 | 5.17, 5.14 |
+
+The thresholds move by about 6 % of contrast per e-fold of ibon and -5 % per e-fold of iboff. The
+first set was made with the replica well of the note on the floating node's junctions, which came
+out again, so the loads were set a second time on the final circuit: 17.0 nA and 23.2 nA, at every
+corner. The OFF load stays above I_diff (1.16 times), so the OFF output still falls with at least
+I_diff. The model bench's probe sweep at tt puts the trips at 49.5 mV (ON) and 58.0 mV (OFF) from
+the reset level. At fast the same 1 nA run gives ON 5.59 % on the first ramp and 4.91 % on the
+second, the ramp history of the leak across C2, and OFF 5.26 and 5.23 %.
