@@ -183,6 +183,47 @@ def test_one_way_truncated_fails(tmp_path):
     assert_fails(result, "truncated")
 
 
+def ended_early(folder, end_us, done_at_end):
+    """threshold_slow_a.dat cut at its last point up to end_us, with a done column that is
+    high at that point alone or nowhere."""
+    lines = (CASES / "threshold_slow_a.dat").read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= end_us * 1e-6]
+    rows = [lines[0] + "  done"] + [f"{line}  {0.0:.8e}" for line in kept[:-1]]
+    rows.append(f"{kept[-1]}  {1.8 if done_at_end else 0.0:.8e}")
+    target = folder / "ended.dat"
+    target.write_text("\n".join(rows) + "\n")
+    return target
+
+
+ENDED_BY = ONE_WAY + ["--ended-by", "done"]
+
+
+def test_run_ended_by_the_deck_after_every_event(tmp_path):
+    result = figures(run_tool(threshold, ENDED_BY + [ended_early(tmp_path, 360, True)]))
+    assert result == {"on_pct": pytest.approx(7.6, rel=1e-3),
+                      "off_pct": pytest.approx(3.4, rel=1e-3)}
+
+
+def test_early_end_with_done_low_is_truncated(tmp_path):
+    result = run_tool(threshold, ENDED_BY + [ended_early(tmp_path, 360, False)])
+    assert_fails(result, "done low (truncated run)")
+
+
+def test_early_end_without_ended_by_is_truncated(tmp_path):
+    result = run_tool(threshold, ONE_WAY + [ended_early(tmp_path, 360, True)])
+    assert_fails(result, "truncated run")
+
+
+def test_early_end_before_an_event_fails(tmp_path):
+    result = run_tool(threshold, ENDED_BY + [ended_early(tmp_path, 340, True)])
+    assert_fails(result, "no counted first event after the first release for pixel 0 ON")
+
+
+def test_ended_by_column_missing_fails():
+    result = run_tool(threshold, ENDED_BY + [CASES / "threshold_slow_a.dat"])
+    assert_fails(result, "missing column done")
+
+
 def test_one_way_swapped_lists_fail():
     swapped = ["--vdd", 1.8, "--tstop", 450e-6, "--on", "1,3", "--off", "0,2"]
     result = run_tool(threshold, swapped + [CASES / "threshold_slow_a.dat"])

@@ -173,7 +173,7 @@ def least_margin(results, sign, low, high):
 
 def load_and_measure(path, arguments, pixels, signs=None):
     columns = needed_columns(arguments.source, pixels, arguments.address_bits)
-    trace = tracefile.load(path, arguments.tstop, columns)
+    trace = tracefile.load(path, arguments.tstop, columns, arguments.ended_by, arguments.vdd / 2)
     events = eventlist.collect(trace, arguments, pixels)
     if signs:
         return measure_first_release(trace, events, signs, arguments.vdd)
@@ -213,6 +213,10 @@ def parser():
                         help="the one pixel measured with --first")
     parser.add_argument("--first", action="store_true",
                         help="print the first counted ON and OFF threshold of --pixel")
+    parser.add_argument("--ended-by", metavar="COLUMN",
+                        help="digital column that the deck raises to end the run early; a "
+                             "trace may then end before --tstop if COLUMN is high at its "
+                             "last point")
     parser.add_argument("trace", help="wrdata file")
     return parser
 

@@ -49,9 +49,16 @@ class Trace:
 
 # LOADING
 
-def load(path, tstop, needed=()):
-    """Read a trace, check it, and return a Trace holding every column."""
+def load(path, tstop, needed=(), ended_by=None, level=None):
+    """Read a trace, check it, and return a Trace holding every column.
+
+    A trace that ends before tstop is a truncated run, unless ended_by names a
+    column that the deck raised to end the run: it must then be above level at
+    the last point.
+    """
     path = Path(path)
+    if ended_by is not None:
+        needed = list(needed) + [ended_by]
     try:
         with path.open() as lines:
             names, columns = _read(path, lines, needed)
@@ -62,8 +69,13 @@ def load(path, tstop, needed=()):
     if len(time) < 2:
         raise ExtractError(f"{path}: fewer than two time points")
     if time[-1] < tstop * (1 - END_TOLERANCE):
-        raise ExtractError(
-            f"{path}: ends at {time[-1]:g} s before tstop {tstop:g} s (truncated run)")
+        if ended_by is None:
+            raise ExtractError(
+                f"{path}: ends at {time[-1]:g} s before tstop {tstop:g} s (truncated run)")
+        if not columns[ended_by][-1] > level:
+            raise ExtractError(
+                f"{path}: ends at {time[-1]:g} s before tstop {tstop:g} s with "
+                f"{ended_by} low (truncated run)")
     return Trace(path, names, time, columns)
 
 

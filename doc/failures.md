@@ -659,3 +659,46 @@ corner. The OFF load stays above I_diff (1.16 times), so the OFF output still fa
 I_diff. The model bench's probe sweep at tt puts the trips at 49.5 mV (ON) and 58.0 mV (OFF) from
 the reset level. At fast the same 1 nA run gives ON 5.59 % on the first ramp and 4.91 % on the
 second, the ramp history of the leak across C2, and OFF 5.26 and 5.23 %.
+
+## The slow threshold bench outgrew CI's two hours
+
+The whole CI run of the slow-ramp threshold bench (190 us of ramp before the clock, 260 us
+clocked) was stopped at its 7200 s limit inside the column's sign-off. A clean-clone run here
+showed why: with eight simulations and one more on the machine, the step bench took 67 to 74
+minutes a corner and the threshold bench had not finished after 84. A clocked time point now
+costs 5 to 9 ms of one core, depending on how many simulations share the machine (a 16 us run
+of the threshold deck at tt: 31,445 points in 227 s with two others), against about 2 ms when
+the extraction was first merged (failure note above, 40,836 points in 81 s). The old circuit of
+commit f9bc792 runs at the same cost today (10,883 points of a 6 us step run in 68 s, two
+others on the machine), so the
+pixel's new mirror unit is not the cause. A threshold run of 631,901 points then needs over an
+hour a corner.
+
+Tried first: a larger maximum step. `tran 2n 230u 0 20n` ran 230 us of the deck (190 us before
+the clock) in 680 s against 1107 s, about the cost of the 95,028 points before the clock alone,
+because the clock's edges, not the cap, set the step once it runs. Slower edges on the bench
+clock source (0.5 and 1 ns in place of 0.1 ns, through the same kit buffer) saved 10 and 8 % of
+the points of a 16 us run but took 18 and 37 % more Newton iterations, and ran 6 and 21 % slower.
+
+Fix: the threshold deck releases each pixel about 50 us into its ramp (clock at 43 us), as the
+model bench's transistor run does, and bench logic outside the column ends the run 2 us after
+every pixel has fired once after its release. The rest of a ramp cannot change a pixel's first
+event after its release. A pixel that never fires leaves the run to go on to 285 us, which holds
+9.3 % of ramp after the release, and the extractor then reports the missing event. The
+extractor accepts a trace that ends before its stop time only with `--ended-by done` and done
+high at its last point, so a crashed run still reads as truncated. At tt the run now ends at
+193.8 us with 333,182 points (about 151 us clocked) against 631,901.
+
+`signoff sim signoff/shrelo.toml threshold --corner tt,slow,slow_hot,fast` on the extracted
+pixel, five simulations on the machine, 48 minutes:
+
+| corner | ON (%) | OFF (%) | run ended (us) |
+|---|---|---|---|
+| tt | 5.43 | 5.44 | 193.8 |
+| slow | 5.97 | 5.71 | 201.1 |
+| slow_hot | 4.95 | 4.98 | 181.8 |
+| fast | 4.87 | 5.11 | 185.5 |
+
+Each pair of pixels on the same ramp reads within 0.002 % of each other. With the clock at 80 us
+instead (release about 87 us into the ramp, stop 322 us) the tt run gives ON 5.42 % and OFF
+5.45 %, so the figure does not follow the release history.
