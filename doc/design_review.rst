@@ -121,7 +121,8 @@ shortest bench that shows it.
      - serious
      - Already handled. The threshold bench prints, for each sign, the value with the least margin
        to either limit of 3 % to 8 %. The mismatch bench prints pixel 0's first thresholds for
-       every seed. The model's rows will take the same rule when the model is built.
+       every seed. The model bench's model.threshold_pct is the value of least margin over its light
+       sweep, and the light bench's light.window_pct the same over its four levels.
      - Extractor tests with a value outside the window on each side, and in both orders.
 
 Review of the first cut
@@ -211,3 +212,115 @@ outside what the benches drove then.
        latency of 4.0 to 4.7 us at 10 nA. Nothing failed, so no row was added. The mismatch,
        threshold, step and idle benches were not run there.
      - The runs above, recorded here; the locked corners stay as they are.
+
+Review of the drawn pixel
+-------------------------
+
+The drawn column was run whole and its netlists, event lists and waveforms were read. Every locked
+row was met when this review started; these cases are margins that the rows did not show. Figures
+below are from the extracted pixel unless a cell says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - Mp1's unit of W/L 1/1 left weak inversion at 10 nA (51.6 mV per e-fold against 31.5 mV
+       at 10 pA, slow), so the pixel's gain rose with light and the light row read 29.5 % at slow.
+     - serious
+     - Every unit built from Mp1 is W/L 8/1 (30.3 to 39.3 mV per e-fold at slow): Mp1, Mp2, Mp3
+       and the bias cell's replica photoreceptor, replica of Mp2, V_G reference, pull-down copy
+       and re-arm chain. Drawn with shared diffusions, its drain leaks about 0.1 pA at fast. The
+       wider gates coupled a global light step into vg and vga, so the V_G reference, the
+       averaging capacitor, the replica current, the pull-down limit and the preset pull-up were
+       resized (design failure notes). The light row now reads 15.7 % worst (slow; 11.8, 10.1 and 10.3 % at tt, slow_hot and fast, whole clean-clone run on 0a04a05).
+     - Row ``light`` at every corner, ``make dark`` for the dark pixel at the hot corners, and
+       the model's gain at three light levels.
+   * - R16
+     - The threshold bench ramped 16 % in 160 us and reversed, and its rows took an event after
+       the reversal (7.76 % at slow) where the same pixel read about 6 % on a slow ramp.
+     - serious
+     - The bench ramps log intensity at 0.04 % per us as an exponential of time, one way per
+       pixel in complementary pairs, releases each pixel about 50 us into its ramp and ends 2 us
+       after every pixel has fired once, with 9.3 % of ramp after the release if one has not. The
+       rows read ON 5.43 / 5.97 / 4.95 / 4.87 % and OFF 5.44 / 5.71 / 4.98 / 5.11 % (tt / slow /
+       slow_hot / fast, extracted pixel), and a release 37 us later moves tt by 0.01 % (design
+       failure notes on the fast ramp and on the bench outgrowing CI).
+     - Rows ``threshold_on`` and ``threshold_off`` at every corner; ``make threshold-fast``
+       keeps the fast ramp with its reversal as a record.
+   * - R17
+     - ON and OFF tripped 46 and 57 mV from the reset level, 15 % apart in contrast, and no row
+       held the thresholds at 10 pA to 10 nA inside 3 to 8 %.
+     - serious
+     - ibon and iboff were set once at tt on the extracted pixel, after R15 and R19, to 17.0 nA
+       and 23.2 nA: the static thresholds at 1 nA read 5.22 and 5.15 % ON and 5.17 and 5.14 % OFF
+       (light bench's 1 nA level, two ramps). They stay fixed at every corner. ``tools/light.py`` prints ``light.window_pct``, the threshold of
+       least margin to 3 % and 8 % over the four levels, every pixel and both signs.
+     - The project's row ``light_window`` (3 to 8 %, every corner) with its extractor tests, and
+       the threshold rows.
+   * - R18
+     - Only the bias lines and supplies abut; rst, on and off stop at the pixel's top edge, so four
+       abutted pixels would leave three sets of private lines unconnected.
+     - minor for the specification, serious for the product
+     - Not drawn here. The README says that the column's private lines are routed at the column
+       level, which is not drawn; a drawn column must carry twelve such tracks.
+     - The README's layout section; the datasheet when it is written.
+   * - R19
+     - At the hot corners the ON threshold depended on the ramp and its history: a leak across C2
+       through the reset switch's and dummies' junctions, whose well sat on vdiff.
+     - check
+     - Runs located the leak in the junctions of the floating node's diffusions in the switch's
+       well, which sits on vdiff. A well on a replica reference instead stopped the drift, but
+       left a released pixel's floating node with no DC path, and the operating point then failed
+       in the step and loop benches at tt and slow, so that change was taken out. The dependence
+       stays a datasheet limit. On the extracted pixel at fast the ON threshold reads 4.73, 5.56 %
+       and no event at 0.05, 0.01 and 0.002 % per us, and OFF 5.29, 5.24 and 8.69 % (first of two
+       pixels each, ``make ramp``). The model carries the drift of vdiff after a release.
+     - ``make ramp`` (``signoff/ramp/ramp.toml``, outside CI) and the design failure note on the
+       floating node's junctions.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A model with no leak term, compared with a first-ramp transistor run at fast, would use
+       most of the 15 % agreement limit.
+     - serious
+     - The ramp dependence was settled before the trips were centred. The model takes the drift
+       of vdiff after a release and the leak rate across C2 from block runs, and its transistor
+       run uses the threshold bench's ramp rate (0.04 % per us) and release history.
+     - Rows ``model_agreement`` and ``model_threshold`` at every corner, and the fault
+       ``c1_six_units``.
+   * - P2
+     - A 16 % slow ramp after a release does not fit the clocked budget, and a second release
+       with 4 % of ramp left could never fire.
+     - minor
+     - The span counts from the ramp's start, which runs about 50 us before the first release
+       while the readout holds the pixels; 9.3 % follows the release, the extractor takes each
+       pixel's first event after it, and the run ends 2 us after every pixel has fired.
+     - The threshold extractor's tests and the threshold rows.
+   * - P3
+     - Centring the trips before the leak was mended would be undone by the mend.
+     - minor
+     - Done in that order: the reset switch's well was moved and taken out again (R19), and
+       then ibon and iboff were set on the final circuit.
+     - The light and threshold rows.
+   * - P4
+     - Model timing typed into the readout bench would go stale when the circuit changes.
+     - minor
+     - Belongs to the readout's logic bench, which is not built yet.
+     - Listed in ``signoff/pending`` (logic-bench).

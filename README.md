@@ -4,7 +4,9 @@ Shrelo is a temporal-contrast event-vision pixel column for a SKY130 sensor chip
 signed event when its photocurrent moves by about 5 % contrast, within microseconds and without trim.
 A source-driven PMOS mirror scales the photocurrent into three stacked diode-connected
 nfet_01v8_lvt, a transimpedance preamplifier that raises the log gain about fourfold, so the
-switched-capacitor differencing stage reaches a 5 % threshold with C1/C2 = 12. A global bias cell
+switched-capacitor differencing stage reaches a 5 % threshold with C1/C2 = 12. Mp1, Mp2, Mp3 and
+every copy of them in the bias cell are built from one PMOS unit of W/L 8/1, which stays in weak
+inversion up to 10 nA, so the pixel's gain moves little over the light range. A global bias cell
 serves an array of 64 pixels and holds their mean stack current at I_b1 = 10 nA over three decades
 of light. A SystemVerilog readout arbitrates the requests, reports address and sign, resets the
 pixel, and holds every pixel in reset for 3 ms after rst_n while the bias settles; in simulation it
@@ -18,9 +20,9 @@ runs inside ngspice through d_cosim and Verilator.
                     |                10-unit follower       reset switch + dummies    inverters            pix_rst 400 cycles,
                     | avg                ^ vga                     ^ rst <-------------------------------  start-up hold
                     v                    |                                                                 150000 cycles
-                  biascell (one for the 64-pixel array): replica photoreceptor, replica Mp2 on a 1.6 pF
-                  averaging capacitor, V_G reference, bias masters, power-on preset and its re-arm,
-                  current-mode pull-down assist, vbpr start-up sink
+                  biascell (one for the 64-pixel array): replica photoreceptor, replica Mp2 on a 12 pF
+                  averaging capacitor, V_G reference at 4 I_b1 on 10 pF, bias masters, power-on
+                  preset and its re-arm, current-mode pull-down assist, vbpr start-up sink
 ```
 
 The column has four pixels and the readout; its avg, vga, vg and bias lines are ports that the
@@ -38,93 +40,100 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 1496e41 on
-2026-12-20, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 0a04a05 on
+2026-12-21, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
 inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
-extracted probe variant in the loop bench, and the bias cell, the rest of the array and the
-readout's kit cells from their SPICE netlists, since only the pixel is drawn. signoff therefore
-words every row "met on the schematic"; each run folder's `cells.spice` begins with "pixel,
-extracted by the project" (Magic's extraction with its parallel units merged). The last column
-is the same row's worst figure in the previous whole run, on the schematic pixel, with the amplifier and comparator load currents at half their present
-values. Each figure is the worst of its bench at that corner, and for the thresholds the value
-with the least margin to 3 % or 8 %. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C),
-slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C). The rows from crosstalk down are the
-project's own.
+extracted probe variant in the loop and model benches, and the bias cell, the rest of the array
+and the readout's kit cells from their SPICE netlists, since only the pixel is drawn. signoff
+therefore words every row "met on the schematic"; each run folder's `cells.spice` begins with
+"pixel, extracted by the project" (Magic's extraction with its parallel units merged). The last
+column is the same row's worst figure in the previous whole run, on 1496e41, with the mirror unit
+of W/L 1/1, the fast threshold ramp and the comparator loads before centring. Each figure is the
+worst of its bench at that corner, and for the thresholds the value with the least margin to 3 %
+or 8 %. The model rows come from the timed model with parameters from block runs of the extracted
+pixel. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 70 C) and
+fast (ff, 1.98 V, 70 C). The rows from light_window down are the project's own.
 
-| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | schematic, worst |
+| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | 1496e41, worst |
 |---|---|---|---|---|---|---|---|---|
 | function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| threshold_on | threshold.on_pct (%) | 3 to 8 | 7.41 | 7.76 | 6.82 | 6.57 | met | 7.41 |
-| threshold_off | threshold.off_pct (%) | 3 to 8 | 6.51 | 6.57 | 6.14 | 6.22 | met | 5.98 |
-| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.77 |  |  |  | met, stretch met | 0.67 |
-| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.45 |  |  |  | met, stretch met | 0.51 |
-| light | light.dev_pct (%) | at most 30 | 21.2 | 29.5 | 20.9 | 22.5 | met | 27.1 |
-| latency | step.latency_us (us) | at most 8 | 5.54 | 5.44 | 6.12 | 5.72 | met | 6.72 |
-| latency_stretch | step10n.latency_us (us) | at most 3 | 4.42 | 4.32 | 4.78 | 4.58 | stretch missed | 4.84 |
-| settle | settle.ms (ms) | at most 2 | 1.07 | 1.20 | 1.12 | 1.07 | met | 1.09 |
+| threshold_on | threshold.on_pct (%) | 3 to 8 | 5.43 | 5.97 | 4.95 | 4.87 | met | 7.76 (fast ramp) |
+| threshold_off | threshold.off_pct (%) | 3 to 8 | 5.44 | 5.71 | 4.98 | 5.11 | met | 6.57 (fast ramp) |
+| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.80 |  |  |  | met, stretch met | 0.77 |
+| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.36 |  |  |  | met, stretch met | 0.45 |
+| light | light.dev_pct (%) | at most 30 | 11.8 | 15.7 | 10.1 | 10.3 | met | 29.5 |
+| latency | step.latency_us (us) | at most 8 | 6.22 | 6.12 | 7.00 | 6.48 | met | 6.12 |
+| latency_stretch | step10n.latency_us (us) | at most 3 | 4.72 | 4.62 | 5.18 | 4.90 | stretch missed | 4.78 |
+| settle | settle.ms (ms) | at most 2 | 1.16 | 1.40 | 1.22 | 0.97 | met | 1.20 |
 | settle_ringing | settle.ringing (crossings) | at most 1 | 1 | 1 | 1 | 1 | met | 1 |
-| headroom | headroom.vsd_mv (mV) | at least 100 | 574 | 159 | 529 | 1092 | met | 161 |
-| supply | idle.pixel_na (nA) | at most 140 | 118.9 |  |  |  | met | 83.2 |
-| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 77.3 | 74.3 | 80.3 | 80.5 | met | 78.4 |
-| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 123.2 | 123.9 | 128.5 | 123.2 | met | 108.7 |
-| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 88.9 | 89.1 | 88.5 | 88.5 | met | 88.4 |
-| model_agreement, model_threshold | model.* |  |  |  |  |  | not built |  |
+| headroom | headroom.vsd_mv (mV) | at least 100 | 579 | 166 | 548 | 1105 | met | 159 |
+| supply | idle.pixel_na (nA) | at most 140 | 116.6 |  |  |  | met | 118.9 |
+| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 62.4 | 58.2 | 64.5 | 66.0 | met | 74.3 |
+| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 122.7 | 123.3 | 128.5 | 122.9 | met | 123.2 |
+| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 87.4 | 88.0 | 87.2 | 87.2 | met | 88.5 |
+| model_agreement | model.err_pct (%) | at most 15 | 6.70 | 6.56 | 5.19 | 7.99 | met | not built |
+| model_threshold | model.threshold_pct (%) | 3 to 8 | 6.43 | 6.92 | 4.55 | 4.37 | met | not built |
 | logic_bench, logic_reset | logic.* |  |  |  |  |  | not built |  |
 | pnr_setup, pnr_hold, pnr_violations | pnr.* |  |  |  |  |  | not built |  |
+| light_window | light.window_pct (%) | 3 to 8 | 4.57 | 4.63 | 4.54 | 4.52 | met | not built |
 | crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| scene_threshold | scene.dev_pct (%) | at most 30 | 14.9 | 12.7 | 17.1 | 20.2 | met | 17.5 |
+| scene_threshold | scene.dev_pct (%) | at most 30 | 12.4 | 14.2 | 10.1 | 14.2 | met | 20.2 |
 | scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
 | powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.44 | 1.64 | 1.32 | 1.42 | missed at 10 pA, listed | 1.55 |
+| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.12 | 1.22 | 1.10 | 1.19 | missed at 10 pA, listed | 1.64 |
 
-That whole `.ci/run` took 1590 s (26.5 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
+That whole `.ci/run` took 5861 s (97.7 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
 everything that failed is on the pending list (the noise row and the parts not built yet). The
-threshold bench was the longest, 21 to 25 minutes a corner with the run sharing the machine. An
-earlier whole run, on 73a0451 with Magic's unmerged extraction and the sparse solver, took 91
-minutes and timed out in the threshold bench at three corners (failure note "The threshold
-bench outgrew its time-out on the extraction"). The drawn pixel's own configuration,
-`signoff/pixel.toml`, passed in the same run: zero DRC errors in Magic and KLayout, an LVS match,
-the planted layout fault caught by LVS, and the pixel's own supply current of 116.3 nA at tt.
+step and threshold benches were the longest, 54 to 60 minutes a corner with eight simulations on
+the machine, and step10n followed them with 27 minutes a corner, so CI is close to its two-hour
+limit (failure note "The slow threshold bench outgrew CI's two hours"). Both planted faults were
+caught: stack_regular_nfet by the headroom row (5.0 mV at slow) and c1_six_units by the model_threshold row (10.5 to 12.6 % at the four corners). The
+drawn pixel's own configuration, `signoff/pixel.toml`, passed in the same run: zero DRC errors in
+Magic and KLayout, an LVS match, the planted layout fault caught by LVS, and the pixel's own supply
+current of 113.4 nA at tt.
 
 The step bench shows one event per 20 % step, of the right sign and address, through the
 transimpedance stack, the bias cell and the Verilator readout, with the other 60 pixels of the
-array on the bias lines. The thresholds through the readout include about 0.6 % of ramp during the
-latency. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
+array on the bias lines. The threshold bench's ramp of 0.04 % per us adds about 0.25 % of contrast
+during the latency. Everything that is not met or not built is listed, with its reason, in
+`signoff/pending`.
 
 ## Scenes, array size and start-up
 
-These figures come from records outside CI, on the schematic pixel before it was drawn, on 2026-12-20. A pixel "works" when
-its ON and OFF thresholds on 25 % ramps are within 30 % of a mean pixel's and none is missed, at
-100 pA, 1 nA and 10 nA of mean light.
+These figures come from records outside CI. A pixel "works" when its ON and OFF thresholds on
+25 % ramps are within 30 % of a mean pixel's and none is missed, at 100 pA, 1 nA and 10 nA of mean
+light.
 
 | figure | value | run |
 |---|---|---|
-| dimmest pixel that works | a tenth of the mean at every corner; a twentieth at tt, slow and slow_hot (at most 22.3 % off), and at fast only at a 100 pA mean | `make scene-range` |
-| brightest pixel that works | three times the mean at every corner; six times at 100 pA and 1 nA means (at most 13 % off); four times a 10 nA mean misses, because the clamp's booster tops out near 67 nA | `make scene-range` |
-| smallest array per bias cell | 24 pixels: the crosstalk bench passes with 24 and 32 pixels at every corner, gives 3 events with 20 pixels at slow_hot and 6 with 16 pixels at every corner | `make array-size` |
-| start-up hold | 150000 cycles of 50 MHz (3 ms) after rst_n, against a worst power-up settling of 1.09 ms (tt and slow) | settle bench |
+| dimmest pixel that works | a tenth of the mean at every corner; a twentieth at tt, slow and slow_hot (at most 22.3 % off), and at fast only at a 100 pA mean | `make scene-range`, schematic pixel before it was drawn, 2026-12-20 |
+| brightest pixel that works | three times the mean at every corner; six times at 100 pA and 1 nA means (at most 13 % off); four times a 10 nA mean misses, because the clamp's booster tops out near 67 nA | `make scene-range`, schematic pixel before it was drawn, 2026-12-20 |
+| smallest array per bias cell | 20 pixels: the crosstalk bench passes with 20, 24 and 32 pixels at every corner; 16 pixels give 12, 3, 9 and 9 events and 12 pixels 6, 6, 9 and 9 (tt, slow, slow_hot, fast) | `make array-size`, extracted pixel, circuit of commit 832129e |
+| start-up hold | 150000 cycles of 50 MHz (3 ms) after rst_n, against the settle row's worst power-up settling (results above) | settle bench |
 
-The array-size and scene-range runs were made before the bias cell's vbpr start-up sink went in,
-which acts only while por is low and so does not touch these benches, which start from the
-operating point. A global change of light is adapted away after it has been reported, so every
-pixel then fires events of the opposite sign over the adaptation time (0.19 ms at tt, from the
-loops bench). That is the architecture's own behaviour; no bench here counts those events yet.
+The scene-range run was not repeated on the drawn pixel with its W/L 8/1 mirror unit, so its two
+rows describe the schematic pixel only. The scene rows of the results above, at a tenth and three
+times the mean, are the drawn pixel's. A global change of light is adapted away after it has been
+reported, so every pixel then fires events of the opposite sign over the adaptation time (a time
+constant of 0.12 ms at tt and 1 nA, from the model bench's block run on the extracted pixel,
+`make model`). That is the architecture's own behaviour; no bench here counts those events yet.
 
 ## Layout
 
 The pixel is drawn by one Magic script, `layout/pixel.tcl`, which paints every device from a few
 primitives (a fingered MOS, taps, vias, a MIM unit) and writes `build/layout/pixel.mag` and its
 GDS; `make layout` runs it and `make pixel` draws, checks and reruns every bench on the extraction.
-The pixel is 43.70 um wide and 51.75 um high, in three bands over the photodiode's corner:
+The pixel is 43.05 um wide and 58.75 um high, in three bands over the photodiode's corner:
 
 - Photoreceptor, bottom. The photodiode's 10 um x 10 um square (x and y from 0.7 to 10.7 um) is
-  kept free of every layer, and pd is a port on a metal2 pad at its edge. Mp1 and Mp3 share an
-  n-well tied to vph; the clamp input and its booster copy sit next to the square, so pd's wire is
-  about 5 um long.
+  kept free of every layer, and pd is a port on a metal2 pad at its edge. Mp3 and Mp1 are a row of
+  five fingers of W 8 above the square, and Mp2's four gates of W 8 lie across y beside them, above
+  the clamp, in the same n-well on vph, with their shared diffusions keeping pd's junction small.
+  The clamp input and its booster copy sit next to the square, so pd's wire is about 5 um long.
+  vlog climbs to the stack on a metal2 track.
 - Preamplifier, middle. The three stack transistors share one diffusion as twelve fingers of W 12,
   in the order n1 n2 n3 n3 n2 n1 twice, with p-taps on both sides. The follower's ten fingers sit in
-  an isolated p-well on vbuf inside a deep n-well, ringed by an n-well on vdd. Mp2 has its own
-  n-well on vph.
+  an isolated p-well on vbuf inside a deep n-well, ringed by an n-well on vdd.
 - Differencing amplifier and comparators, top. C1 and C2 are a 5 x 3 array of unit MIM capacitors
   at one pitch: C2 in the centre on its own metal3 island, C1's twelve units around it, and two
   dummies at the ends of the middle row. The amplifier's and the comparators' PMOS units are one
@@ -134,13 +143,15 @@ The pixel is 43.70 um wide and 51.75 um high, in three bands over the photodiode
   2 um from its wiring.
 
 Every port leaves its band on a metal2 stub and climbs to a vertical metal3 track in a channel on
-the right. The bias lines and supplies run the whole height, so pixels abut into a column; the
-pixel's own rst, on and off run from their stubs to the top edge, at the far right behind the vss
-track, away from avg. vdiff runs above the PMOS row, clear of the comparator output tracks. A probe
+the right. The bias lines and supplies run the whole height, so they abut from pixel to pixel. The
+pixel's own rst, on and off run from their stubs to the top edge only, at the far right behind the
+vss track, away from avg, so four abutted pixels do not yet make a column: the private lines of
+the pixels below must be carried past each pixel at the column level (twelve tracks for four
+pixels), which is not drawn. vdiff runs above the PMOS row, clear of the comparator output tracks. A probe
 variant (`pixel_probe`) is the same drawing with the two loops opened, for the loop-gain bench; its
 amp node joins the two drains on a metal3 lane over the comparator output tracks, which the pixel
 does not have. Two MIM dummies do not give every unit the same neighbours; a full ring would need
-a 7 x 5 array. The extraction finds 305.7 fF of wiring capacitance in the pixel (`make pixel`).
+a 7 x 5 array. The extraction finds 329.3 fF of wiring capacitance in the pixel (`make pixel`).
 
 ![drawn pixel](doc/pixel_layout.png)
 
@@ -167,10 +178,14 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | `make crossed` | the short benches of every block at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
 | `make array-size` | the crosstalk bench with 12 to 32 pixels per bias cell, outside CI |
 | `make scene-range` | the scene bench with dimmer and brighter pixels than its rows use, outside CI |
+| `make model` | the model bench at tt: block runs on the extracted pixel, the model's parameters, its check against one transistor threshold at 1 nA, and the model's threshold and latency at each light level from 10 pA to 10 nA |
+| `make threshold-fast` | the threshold bench as it was before the slow ramp (16 % each way at 0.1 % per us with a reversal), every event listed, outside CI |
+| `make ramp` | the ON and OFF thresholds at 1 nA at 0.05, 0.01 and 0.002 % per us of log intensity at fast and slow_hot, at the comparator outputs, outside CI; it exits non-zero on the drawn pixel, because no ON event comes at 0.002 % per us at 70 C |
+| `make dark` | a pixel with its dark current alone beside pixels at 1 nA at fast and slow_hot: its pd and Mp1's source-gate voltage, outside CI |
 
 `make check` is the test command; `.ci/run` installs what it uses, runs it and prints its wall time.
 The clocked benches (step, step10n, threshold, idle) drive the 50 MHz clock through kit buffers and
-take 10 to 30 minutes a corner with eight simulations on the machine, so they set CI's length.
+take 15 to 60 minutes a corner with eight simulations on the machine, so they set CI's length.
 
 ## Files
 
@@ -180,11 +195,12 @@ take 10 to 30 minutes a corner with eight simulations on the machine, so they se
 | `layout/` | the Magic script that draws the pixel and its probe variant |
 | `rtl/` | `readout.sv` and its d_cosim wrapper `readout_cosim.v`, with the make rules that build the Verilator library |
 | `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`) |
-| `tools/` | the event, threshold, latency, light, settling, quiet-pixel and scene extractors, the rest-of-array generator, the parallel-unit merge of the extraction and the layout plot |
+| `tools/` | the event, threshold, latency, light, ramp-rate, settling, quiet-pixel and scene extractors, the rest-of-array generator, the parallel-unit merge of the extraction and the layout plot |
+| `model/` | the timed SystemVerilog pixel model, its Icarus testbench, and the model bench's driver and measurements (its decks are `benches/model_*.sp`) |
 | `tb/` | the readout's self-checking Icarus testbench |
 | `tests/` | extractor and generator tests, `cases/` (generated traces and their generator), `cosim/` (d_cosim smoke test), `faults/` (planted faults) |
-| `signoff/` | the column's configuration (`shrelo.toml`), the drawn pixel's (`pixel.toml`), the copy of the locked limits, the pending list, and `crossed/` (crossed corners, outside CI) |
-| `doc/` | design review table, design failure notes and the layout plot |
+| `signoff/` | the column's configuration (`shrelo.toml`), the drawn pixel's (`pixel.toml`), the copy of the locked limits, the pending list, and, outside CI, `crossed/` (crossed corners), `ramp/` (ramp rate) and `records/` (the fast-ramp threshold and the dark pixel) |
+| `doc/` | design review table, design failure notes, the model's notes and the layout plot |
 
 ## References
 
