@@ -280,7 +280,9 @@ below are from the extracted pixel unless a cell says schematic.
        in the step and loop benches at tt and slow, so that change was taken out. The dependence
        stays a datasheet limit. On the extracted pixel at fast the ON threshold reads 4.73, 5.56 %
        and no event at 0.05, 0.01 and 0.002 % per us, and OFF 5.29, 5.24 and 8.69 % (first of two
-       pixels each, ``make ramp``). The model carries the drift of vdiff after a release.
+       pixels each, ``make ramp``). The model carries the drift of vdiff after a release. The
+       light rows at 70 C hold only at the light bench's rate: at half of it slow_hot reads
+       35.7 % and fast gives no ON event at 10 pA (listed in ``signoff/pending``).
      - ``make ramp`` (``signoff/ramp/ramp.toml``, outside CI) and the design failure note on the
        floating node's junctions.
 

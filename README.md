@@ -92,6 +92,11 @@ drawn pixel's own configuration, `signoff/pixel.toml`, passed in the same run: z
 Magic and KLayout, an LVS match, the planted layout fault caught by LVS, and the pixel's own supply
 current of 113.4 nA at tt.
 
+At 70 C the light and light_window rows hold only at the light bench's own ramp rate: a run at
+half that rate gave 35.7 % at slow_hot and no ON event at 10 pA at fast, from the leak across C2
+that is not mended (failure note "At 70 C the light rows hold only at the light bench's ramp
+rate", listed in `signoff/pending`).
+
 The step bench shows one event per 20 % step, of the right sign and address, through the
 transimpedance stack, the bias cell and the Verilator readout, with the other 60 pixels of the
 array on the bias lines. The threshold bench's ramp of 0.04 % per us adds about 0.25 % of contrast

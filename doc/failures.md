@@ -702,3 +702,28 @@ pixel, five simulations on the machine, 48 minutes:
 Each pair of pixels on the same ramp reads within 0.002 % of each other. With the clock at 80 us
 instead (release about 87 us into the ramp, stop 322 us) the tt run gives ON 5.42 % and OFF
 5.45 %, so the figure does not follow the release history.
+
+## At 70 C the light rows hold only at the light bench's ramp rate
+
+Before trusting the light rows we ran the light bench once at half its ramp rate: a scratch copy
+of `benches/light.sp` with every time doubled (25 % ramps over 5 ms, releases at 1.6 and 6.8 ms),
+`signoff sim` at the four corners on the extracted pixel, circuit of commit 0a04a05. tt and slow
+hold, and the hot corners do not:
+
+| corner | light.dev_pct (%), bench rate | at half rate | light.window_pct (%), bench rate | at half rate |
+|---|---|---|---|---|
+| tt | 11.8 | 12.1 | 4.57 | 4.48 |
+| slow | 15.7 | 16.0 | 4.63 | 4.55 |
+| slow_hot | 10.1 | 35.7 | 4.54 | 11.01 |
+| fast | 10.3 | no ON event at 10 pA | 4.52 | no figure |
+
+At slow_hot the ON threshold of the pixels on the first ramp (0 and 2) reads 8.11 % at 1 nA and
+11.01 % at 10 pA at half rate, against 5.51 % and 5.87 % at the bench's rate. The pixels of the
+second ramp and every OFF threshold stay between 4.7 and 6.3 %. This is the leak across C2 of the
+note on the floating node's junctions: it pulls vdiff against an ON ramp, so the slower the ramp,
+the more contrast an ON event needs, and at 0.002 % per us at 1 nA none comes at all (`make
+ramp`). The light bench's 0.01 % per us is fast enough to hide it.
+
+Not fixed. The leak was not mended (the replica well broke the operating point), so the ramp
+dependence stays a datasheet limit, and the light and light_window rows are met at 70 C only at
+the light bench's rate. It is listed in `signoff/pending` (light-ramp-rate).
