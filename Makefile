@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout merged pixel-figures step step10n threshold threshold-fast bench test check crossed array-size scene-range dark ramp pixel plot model pnr clean
+.PHONY: all build layout merged pixel-figures step step10n threshold threshold-fast yield bench test check crossed array-size scene-range dark ramp pixel plot model pnr clean
 
 all: build
 
@@ -138,6 +138,17 @@ threshold-fast: build
 	    --out build/signoff/threshold-fast
 	@for corner in $$(echo $(FAST_CORNERS) | tr , ' '); do echo "== $$corner"; \
 	  cat build/signoff/threshold-fast/spec/threshold_fast/$$corner/post.log; done
+
+# yield: the mismatch bench at slow and fast, 30 seeds each; signoff's own sigma rows may miss at
+# these corners, so make goes on to the record, which fails on any missing seed
+YIELD_CORNERS := slow,fast
+YIELD_SAMPLES := 30
+
+yield: build
+	-$(SIGNOFF) sim $(CONFIG) mismatch --corner $(YIELD_CORNERS) --samples $(YIELD_SAMPLES) -j 4 \
+	    --out build/signoff/yield
+	$(PYTHON) tools/yield_record.py build/signoff/yield/spec/mismatch --corners $(YIELD_CORNERS) \
+	    --samples $(YIELD_SAMPLES)
 
 # NOT BUILT YET
 pnr:
