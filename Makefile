@@ -80,6 +80,7 @@ bench: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-tb
+	$(MAKE) logic
 	tests/cosim/run_smoke.sh
 
 # SIGN-OFF

@@ -8,7 +8,7 @@ READOUT_TB  := tb/readout_tb.sv
 COSIM_DIR   := build/cosim
 LOGIC_DIR   := build/logic
 
-.PHONY: cosim cosim-smoke logic-tb
+.PHONY: cosim cosim-smoke logic-tb logic
 
 cosim: $(COSIM_DIR)/readout_cosim.so
 
@@ -34,5 +34,10 @@ logic-tb:
 	! iverilog -g2012 -s readout -Preadout.RESET_CYCLES=400 -Preadout.STARTUP_CYCLES=399 \
 	    -o $(LOGIC_DIR)/short_hold.vvp rtl/readout.sv > $(LOGIC_DIR)/short_hold.log 2>&1
 	grep -q 'STARTUP_CYCLES must be RESET_CYCLES or more' $(LOGIC_DIR)/short_hold.log
+
+# The scene bench among pixel models at N = 4 and N = 64 and the reset test from unknown
+# inputs, the logic bench of signoff/shrelo.toml, about 2 minutes on one core.
+logic:
+	$(PYTHON) tb/logic_bench.py --check
 
 .DEFAULT_GOAL := $(readout_default_goal)
