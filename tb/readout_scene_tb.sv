@@ -253,8 +253,9 @@ module readout_scene_tb;
 
   always @(posedge clk) begin
     logic [N-1:0] mask, pending;
-    logic         handshake;
+    logic         handshake, good;
     int           lowest;
+    string        message;
 
     edge_index++;
 
@@ -276,12 +277,17 @@ module readout_scene_tb;
     end
 
     // presented event against the reference
-    if (!in_hold)
-      check(ev_valid === want_valid && (!want_valid || (ev_addr === want_addr && ev_sign === want_sign)),
-            (ev_valid === 1'b1 && want_valid && ev_addr > want_addr)
-            ? $sformatf("pixel %0d passed over for pixel %0d", want_addr, ev_addr)
-            : $sformatf("event %b %0d %s, expected %b %0d %s", ev_valid, ev_addr, ev_sign ? "ON" : "OFF",
-                        want_valid, want_addr, want_sign ? "ON" : "OFF"));
+    if (!in_hold) begin
+      good = ev_valid === want_valid && (!want_valid || (ev_addr === want_addr && ev_sign === want_sign));
+      if (good)
+        message = "";
+      else if (ev_valid === 1'b1 && want_valid && ev_addr > want_addr)
+        message = $sformatf("pixel %0d passed over for pixel %0d", want_addr, ev_addr);
+      else
+        message = $sformatf("event %b %0d %s, expected %b %0d %s", ev_valid, ev_addr, ev_sign ? "ON" : "OFF",
+                            want_valid, want_addr, want_sign ? "ON" : "OFF");
+      check(good, message);
+    end
 
     if (rst_n && !in_hold && last_handshake >= 0)
       check(pix_rst[last_handshake] === 1'b1, $sformatf("pixel %0d not reset after its handshake", last_handshake));
