@@ -73,7 +73,7 @@ fast (ff, 1.98 V, 70 C). The rows from light_window down are the project's own.
 | pm_bias | loops.bias_pm_deg (deg) | at least 60 | 87.4 | 88.0 | 87.2 | 87.2 | met | 88.5 |
 | model_agreement | model.err_pct (%) | at most 15 | 6.70 | 6.56 | 5.19 | 7.99 | met | not built |
 | model_threshold | model.threshold_pct (%) | 3 to 8 | 6.43 | 6.92 | 4.55 | 4.37 | met | not built |
-| logic_bench, logic_reset | logic.* |  |  |  |  |  | not built |  |
+| logic_bench, logic_reset | logic.failures, logic.unknowns | at most 0 |  |  |  |  | built after this run, see "Readout logic" |  |
 | pnr_setup, pnr_hold, pnr_violations | pnr.* |  |  |  |  |  | not built |  |
 | light_window | light.window_pct (%) | 3 to 8 | 4.57 | 4.63 | 4.54 | 4.52 | met | not built |
 | crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
@@ -162,6 +162,41 @@ a 7 x 5 array. The extraction finds 329.3 fF of wiring capacitance in the pixel 
 
 The plot is made from the GDS by `make plot` (`tools/plot_layout.py`, KLayout's Python module).
 
+## Readout logic
+
+Besides the directed testbench, the readout has two Icarus benches, which `make logic` and the
+logic bench of `signoff/shrelo.toml` run (`tb/logic_bench.py`). The scene bench places the readout
+among timed pixel models, four and then 64, and drives them from fixed seeds with random scenes:
+steps of both signs from 8 % to 150 %, several pixels stepped at once, bursts at one pixel,
+reversals that raise both requests of a pixel, and global steps that move the array mean, so that
+the bias cell's adaptation follows. The consumer holds ev_ready low at random. The models' time
+constants, comparator delays and refractory times are stimulus, spread over ranges that hold the
+model bench's values at tt. The comparator delays stop at 2.97 us, because a request must fall
+within its 150-cycle reset plus one synchroniser stage to be masked. Every event is checked
+against the crossings that the models report and against a cycle reference of the synchronisers,
+the mask and the fixed priority. Every pixel reset must last 150 cycles and the start-up hold its
+full length with nothing presented. The reset test drives every input unknown, asserts rst_n,
+keeps the requests unknown through the start-up hold, then gives traffic, and counts the unknown
+output bits from rst_n on. It runs on the readout with its own parameters, on a 64-pixel readout
+and on the d_cosim wrapper. Note that Icarus reads an unknown condition as false, so an unknown
+request that escaped the mask would not show in this test.
+
+| figure | N = 4 | N = 64 | reset test | total |
+|---|---|---|---|---|
+| logic.failures | 0 | 0 | 0 | 0 |
+| logic.unknowns |  |  | 0 | 0 |
+| logic.checks | 117011 | 44484 | 163442 | 324937 |
+| events | 235 | 527 |  |  |
+| grants among simultaneous requests | 26 | 273 |  |  |
+| cycles with an event held | 34748 | 12605 |  |  |
+| global steps | 10 | 3 |  |  |
+
+The figures come from `signoff sim signoff/shrelo.toml logic` on commit 4840f2b, which took 95 s
+on one core. The planted fault arbiter_highest (`tests/faults/arbiter_highest.patch`), an arbiter
+that grants the highest pending address, raises logic.failures to 534 (45 at N = 4, 489 at N =
+64). We ran it in a scratch copy of the same commit with the patch applied (`python3
+tb/logic_bench.py`), because signoff plants every fault of the configuration in one run.
+
 ## Using it
 
 The sign-off tool `signoff` (installed on the machine, see `signoff help`) is a tool this project
@@ -179,7 +214,8 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | `make merged` | extracts both through signoff and merges their parallel units into `build/merged/`, the netlists that the benches simulate |
 | `make plot` | redraws `doc/pixel_layout.png` from the GDS |
 | `make bench BENCH=scene CORNER=slow_hot` | any bench at any corner |
-| `make test` | the extractor tests (pytest), the readout testbench (Icarus) and the d_cosim smoke test |
+| `make test` | the extractor tests (pytest), the readout testbenches (Icarus) and the d_cosim smoke test |
+| `make logic` | the readout's scene bench among pixel models and its reset test, the logic bench of `signoff/shrelo.toml` (about 2 minutes) |
 | `make crossed` | the short benches of every block at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
 | `make array-size` | the crosstalk bench with 12 to 32 pixels per bias cell, outside CI |
 | `make scene-range` | the scene bench with dimmer and brighter pixels than its rows use, outside CI |
@@ -202,7 +238,7 @@ take 15 to 60 minutes a corner with eight simulations on the machine, so they se
 | `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`) |
 | `tools/` | the event, threshold, latency, light, ramp-rate, settling, quiet-pixel and scene extractors, the rest-of-array generator, the parallel-unit merge of the extraction and the layout plot |
 | `model/` | the timed SystemVerilog pixel model, its Icarus testbench, and the model bench's driver and measurements (its decks are `benches/model_*.sp`) |
-| `tb/` | the readout's self-checking Icarus testbench |
+| `tb/` | the readout's Icarus testbenches (directed, among pixel models, from unknown inputs) and the logic bench's runner |
 | `tests/` | extractor and generator tests, `cases/` (generated traces and their generator), `cosim/` (d_cosim smoke test), `faults/` (planted faults) |
 | `signoff/` | the column's configuration (`shrelo.toml`), the drawn pixel's (`pixel.toml`), the copy of the locked limits, the pending list, and, outside CI, `crossed/` (crossed corners), `ramp/` (ramp rate) and `records/` (the fast-ramp threshold and the dark pixel) |
 | `doc/` | design review table, design failure notes, the model's notes and the layout plot |
