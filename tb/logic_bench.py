@@ -17,10 +17,12 @@ RESET = READOUT + ["rtl/readout_cosim.v", "tb/readout_reset_tb.sv"]
 # name, top, sources, parameters, figures that the run must print
 RUNS = [
     ("scene_4", "readout_scene_tb", SCENE,
-     {"N": 4, "SEED": 1, "SCENES": 100, "GAP_MIN_US": 5, "GAP_MAX_US": 25, "MIN_EVENTS": 150},
+     {"N": 4, "SEED": 1, "SCENES": 100, "GAP_MIN_US": 5, "GAP_MAX_US": 25, "MIN_EVENTS": 150,
+      "RESET_CYCLES": 150},
      ["failures", "checks", "events", "simultaneous", "held_cycles", "global_steps"]),
     ("scene_64", "readout_scene_tb", SCENE,
-     {"N": 64, "SEED": 64, "SCENES": 30, "GAP_MIN_US": 5, "GAP_MAX_US": 25, "MIN_EVENTS": 300},
+     {"N": 64, "SEED": 64, "SCENES": 30, "GAP_MIN_US": 5, "GAP_MAX_US": 25, "MIN_EVENTS": 300,
+      "RESET_CYCLES": 400},
      ["failures", "checks", "events", "simultaneous", "held_cycles", "global_steps"]),
     ("reset", "readout_reset_tb", RESET, {}, ["failures", "unknowns", "checks"]),
 ]

@@ -10,8 +10,7 @@ module readout_scene_tb;
   parameter int GAP_MIN_US = 5;      // quiet time after a scene, drawn between the two
   parameter int GAP_MAX_US = 25;
   parameter int MIN_EVENTS = 150;    // coverage floor
-
-  localparam int    RESET_CYCLES   = 150;
+  parameter int RESET_CYCLES = 400;  // the column's; 150 is the least the readout takes
   localparam int    STARTUP_CYCLES = 2000;
   localparam int    ARRAY          = 64;    // pixels on the bias cell
   localparam int    ADDR_WIDTH     = (N > 1) ? $clog2(N) : 1;
@@ -33,11 +32,12 @@ module readout_scene_tb;
   // 10 nA, stack 3.04 us, differencing stage 2.49 us, comparator delays 0.597 us (ON) and
   // 1.50 us (OFF). The other parameters are that run's, rounded.
   //
-  // A request must fall before the edge that samples it 151 cycles after its grant (the reset
-  // and one synchroniser stage), because the next sample reaches the arbiter unmasked and
-  // would be granted again. The model sees its reset up to one step after the grant, and the
-  // grant edge lies 5 to 45 ns before that step, so the delays stop at 2965.5 ns, which lets
-  // the slowest pixel's request outlast its reset by up to 10.5 ns into the masked tail.
+  // A request must fall before the edge that samples it RESET_CYCLES + 1 cycles after its grant
+  // (the reset and one synchroniser stage), because the next sample reaches the arbiter unmasked
+  // and would be granted again. The model sees its reset up to one step after the grant, and the
+  // grant edge lies 5 to 45 ns before that step, so the delays stop 54.5 ns short of that edge
+  // (2965.5 ns at 150 cycles, 7965.5 ns at 400), which lets the slowest pixel's request outlast
+  // its reset by up to 10.5 ns into the masked tail.
   // Every delay ends in half a nanosecond, so that no request edge meets a clock edge.
   localparam real DELAY_LOW  = 100e-9;
   localparam real DELAY_HIGH = (RESET_CYCLES + 1) * CLOCK - STEP - 4.5e-9;

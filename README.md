@@ -171,11 +171,12 @@ steps of both signs from 8 % to 150 %, several pixels stepped at once, bursts at
 reversals that raise both requests of a pixel, and global steps that move the array mean, so that
 the bias cell's adaptation follows. The consumer holds ev_ready low at random. The models' time
 constants, comparator delays and refractory times are stimulus, spread over ranges that hold the
-model bench's values at tt. The comparator delays stop at 2.97 us, because a request must fall
-within its 150-cycle reset plus one synchroniser stage to be masked. Every event is checked
-against the crossings that the models report and against a cycle reference of the synchronisers,
-the mask and the fixed priority. Every pixel reset must last 150 cycles and the start-up hold its
-full length with nothing presented. The reset test drives every input unknown, asserts rst_n,
+model bench's values at tt. The four-pixel run uses the readout's least reset of 150 cycles and
+the 64-pixel run the column's 400. A request must fall within its reset plus one synchroniser
+stage to be masked, so the comparator delays stop just short of that (2.97 us and 7.97 us). Every
+event is checked against the crossings that the models report and against a cycle reference of
+the synchronisers, the mask and the fixed priority. Every pixel reset must last its set length
+and the start-up hold its full length with nothing presented. The reset test drives every input unknown, asserts rst_n,
 keeps the requests unknown through the start-up hold, then gives traffic, and counts the unknown
 output bits from rst_n on. It runs on the readout with its own parameters, on a 64-pixel readout
 and on the d_cosim wrapper. Note that Icarus reads an unknown condition as false, so an unknown
