@@ -139,9 +139,11 @@ threshold-fast: build
 	@for corner in $$(echo $(FAST_CORNERS) | tr , ' '); do echo "== $$corner"; \
 	  cat build/signoff/threshold-fast/spec/threshold_fast/$$corner/post.log; done
 
-# NOT BUILT YET
+# READOUT LAYOUT
+# the readout at N = 64 through the stock OpenROAD flow into build/pnr, which it empties first, then
+# the worst slack of the slow and fast corners, the routing violations and the die area of the layout
 pnr:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+	flow/run.sh
 
 clean:
 	rm -rf build
