@@ -187,10 +187,29 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | `make threshold-fast` | the threshold bench as it was before the slow ramp (16 % each way at 0.1 % per us with a reversal), every event listed, outside CI |
 | `make ramp` | the ON and OFF thresholds at 1 nA at 0.05, 0.01 and 0.002 % per us of log intensity at fast and slow_hot, at the comparator outputs, outside CI; it exits non-zero on the drawn pixel, because no ON event comes at 0.002 % per us at 70 C |
 | `make dark` | a pixel with its dark current alone beside pixels at 1 nA at fast and slow_hot: its pd and Mp1's source-gate voltage, outside CI |
+| `make pnr` | the readout at N = 64 through the stock OpenROAD flow into `build/pnr` (emptied first), then the worst setup and hold slack of the slow and fast corners, the routing violations and the die area, all from the routed layout |
 
 `make check` is the test command; `.ci/run` installs what it uses, runs it and prints its wall time.
 The clocked benches (step, step10n, threshold, idle) drive the 50 MHz clock through kit buffers and
 take 15 to 60 minutes a corner with eight simulations on the machine, so they set CI's length.
+
+`make pnr` takes the readout through synthesis, placement, clock tree, routing and GDS with the
+configuration and SDC in `flow/`, on sky130_fd_sc_hd at 50 MHz, repairing timing at the slow and
+fast corners. It then times the routed layout at slow (ss, 100 C, 1.60 V, maximum interconnect) and
+fast (ff, -40 C, 1.95 V, minimum interconnect), each in an OpenROAD session of its own with
+parasitics extracted by OpenRCX and the SDC's 5 % derate. The pnr bench of `signoff/shrelo.toml`
+runs the same script. The figures below come from the routed layout of `make pnr` on commit
+eb949ce, which took 21 minutes on two cores with other simulations on the machine (failure note
+"The readout's flow takes 21 minutes"); `signoff sim signoff/shrelo.toml pnr` on the same commit
+gave the same figures and met the three pnr rows.
+
+| figure | value |
+|---|---|
+| setup slack, worst of slow and fast | 4.30 ns at slow, on the 5 ns bound from a request pin to its first synchroniser flop |
+| hold slack, worst of slow and fast | 0.127 ns at fast |
+| detailed routing DRC violations and unrouted nets | 0 |
+| die area | 112,393 um2 (335.25 um square), 48.6 % of the core in cells |
+| cells | 53,202 um2, with 989 registers, 512 of them in the 64 pixels' reset counts |
 
 ## Files
 
@@ -199,6 +218,7 @@ take 15 to 60 minutes a corner with eight simulations on the machine, so they se
 | `cells/` | one subcircuit a file: photoreceptor, preamp, diffamp, comparators, biascell, and the tops pixel, pixel_probe, column_pixels, column, readout_io |
 | `layout/` | the Magic script that draws the pixel and its probe variant |
 | `rtl/` | `readout.sv` and its d_cosim wrapper `readout_cosim.v`, with the make rules that build the Verilator library |
+| `flow/` | the readout's OpenROAD flow configuration and SDC, the run script of `make pnr` and its per-corner timing session |
 | `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`) |
 | `tools/` | the event, threshold, latency, light, ramp-rate, settling, quiet-pixel and scene extractors, the rest-of-array generator, the parallel-unit merge of the extraction and the layout plot |
 | `model/` | the timed SystemVerilog pixel model, its Icarus testbench, and the model bench's driver and measurements (its decks are `benches/model_*.sp`) |

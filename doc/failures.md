@@ -727,3 +727,27 @@ ramp`). The light bench's 0.01 % per us is fast enough to hide it.
 Not fixed. The leak was not mended (the replica well broke the operating point), so the ramp
 dependence stays a datasheet limit, and the light and light_window rows are met at 70 C only at
 the light bench's rate. It is listed in `signoff/pending` (light-ramp-rate).
+
+## Yosys wrote its history into HOME
+
+The readout's first run through the flow (`make -f $FLOW_HOME/Makefile` on `flow/config.mk`, HOME on
+an empty folder) left `.local/state/yosys/history` in HOME, because yosys keeps its command history
+even in batch mode. CI runs with an empty HOME that nothing may write to. `flow/run.sh` now runs the
+flow and the timing sessions with a HOME of their own in `build/pnr/home`, with TERM and the XDG
+folders unset, and KLayout makes its `.klayout` folder there too. After `make pnr` on commit
+eb949ce, run without TERM, the caller's HOME was still empty.
+
+## The readout's flow takes 21 minutes
+
+`make pnr` on commit eb949ce took 21 minutes on two cores with other simulations on the machine.
+The readout at N = 64 holds 6,319 instances with 989 registers, and routing takes most of the
+time. In the pnr bench's run on the same commit, global
+routing took 206 s and detailed routing 923 s. The router's pin access alone cost 170 s in global
+routing and 182 s at the start of detailed routing. Detailed routing then made four passes of 1.3
+to 2.4 minutes before it was clean, found one antenna violation, put in a diode and routed again
+from pin access on (198 s), which added about 5 minutes.
+
+Not fixed. The flow stays stock, and its three runs on this configuration wrote identical
+databases at every step, so the same antenna is met every time. A floorplan that the global router's antenna repair leaves clean after detailed routing
+would save those 5 minutes. The register count is the readout's own, because every pixel has an
+8-bit reset count.
