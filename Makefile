@@ -151,9 +151,11 @@ yield: build
 	$(PYTHON) tools/yield_record.py build/signoff/yield/spec/mismatch --corners $(YIELD_CORNERS) \
 	    --samples $(YIELD_SAMPLES)
 
-# NOT BUILT YET
+# READOUT LAYOUT
+# the readout at N = 64 through the stock OpenROAD flow into build/pnr, which it empties first, then
+# the worst slack of the slow and fast corners, the routing violations and the die area of the layout
 pnr:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+	flow/run.sh
 
 clean:
 	rm -rf build
