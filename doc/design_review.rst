@@ -267,9 +267,10 @@ below are from the extracted pixel unless a cell says schematic.
      - Only the bias lines and supplies abut; rst, on and off stop at the pixel's top edge, so four
        abutted pixels would leave three sets of private lines unconnected.
      - minor for the specification, serious for the product
-     - Not drawn here. The README says that the column's private lines are routed at the column
-       level, which is not drawn; a drawn column must carry twelve such tracks.
-     - The README's layout section; the datasheet when it is written.
+     - Not drawn here. The README and the datasheet say that only the bias lines and supplies
+       abut and that the column's private lines are routed at the column level, which is not
+       drawn; a drawn column must carry twelve such tracks.
+     - The README's layout section and the datasheet's known limits.
    * - R19
      - At the hot corners the ON threshold depended on the ramp and its history: a leak across C2
        through the reset switch's and dummies' junctions, whose well sat on vdiff.
@@ -282,9 +283,11 @@ below are from the extracted pixel unless a cell says schematic.
        and no event at 0.05, 0.01 and 0.002 % per us, and OFF 5.29, 5.24 and 8.69 % (first of two
        pixels each, ``make ramp``). The model carries the drift of vdiff after a release. The
        light rows at 70 C hold only at the light bench's rate: at half of it slow_hot reads
-       35.7 % and fast gives no ON event at 10 pA (listed in ``signoff/pending``).
-     - ``make ramp`` (``signoff/ramp/ramp.toml``, outside CI) and the design failure note on the
-       floating node's junctions.
+       35.7 % and fast gives no ON event at 10 pA (listed in ``signoff/pending``). The datasheet
+       states the rate dependence with a run of ``make ramp`` on commit 642fd54 at tt, slow_hot
+       and fast, which gave the same ON and OFF thresholds at fast as above.
+     - ``make ramp`` (``signoff/ramp/ramp.toml``, outside CI), the design failure note on the
+       floating node's junctions, and the datasheet's known limits.
 
 Review of the revised plan
 --------------------------
@@ -324,5 +327,8 @@ Review of the revised plan
    * - P4
      - Model timing typed into the readout bench would go stale when the circuit changes.
      - minor
-     - Belongs to the readout's logic bench, which is not built yet.
-     - Listed in ``signoff/pending`` (logic-bench).
+     - The scene bench of the readout (``tb/readout_scene_tb.sv``) sets its pixel models'
+       comparator delays, time constants and refractory times as stimulus, spread over ranges
+       that hold the values of the model bench at tt on commit a845feb, which its comment names.
+       No value of a model run is read as the pixel's own.
+     - Rows ``logic_bench`` and ``logic_reset``, and the fault ``arbiter_highest``.

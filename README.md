@@ -235,18 +235,18 @@ configuration and SDC in `flow/`, on sky130_fd_sc_hd at 50 MHz, repairing timing
 fast corners. It then times the routed layout at slow (ss, 100 C, 1.60 V, maximum interconnect) and
 fast (ff, -40 C, 1.95 V, minimum interconnect), each in an OpenROAD session of its own with
 parasitics extracted by OpenRCX and the SDC's 5 % derate. The pnr bench of `signoff/shrelo.toml`
-runs the same script. The figures below come from the routed layout of `make pnr` on commit
-eb949ce, which took 21 minutes on two cores with other simulations on the machine (failure note
-"The readout's flow takes 21 minutes"); `signoff sim signoff/shrelo.toml pnr` on the same commit
-gave the same figures and met the three pnr rows.
+runs the same script. The readout takes the column's parameters: 64 pixels, a 400-cycle pixel
+reset and the 3 ms start-up hold. The figures below come from the routed layout of `make pnr` on
+commit 0aed9ac, which took 17.6 minutes on two cores with other simulations on the machine
+(failure note "The readout's flow takes 21 minutes").
 
 | figure | value |
 |---|---|
-| setup slack, worst of slow and fast | 4.30 ns at slow, on the 5 ns bound from a request pin to its first synchroniser flop |
-| hold slack, worst of slow and fast | 0.127 ns at fast |
+| setup slack, worst of slow and fast | 4.28 ns at slow, on the 5 ns bound from a request pin to its first synchroniser flop |
+| hold slack, worst of slow and fast | 0.100 ns at fast |
 | detailed routing DRC violations and unrouted nets | 0 |
-| die area | 112,393 um2 (335.25 um square), 48.6 % of the core in cells |
-| cells | 53,202 um2, with 989 registers, 512 of them in the 64 pixels' reset counts |
+| die area | 121,309 um2 (348 um square), 47.8 % of the core in cells |
+| cells | 6,708 instances, 56,649 um2, with 1,053 registers, 576 of them in the 64 pixels' 9-bit reset counts |
 
 ## Files
 

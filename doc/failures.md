@@ -750,4 +750,5 @@ from pin access on (198 s), which added about 5 minutes.
 Not fixed. The flow stays stock, and its three runs on this configuration wrote identical
 databases at every step, so the same antenna is met every time. A floorplan that the global router's antenna repair leaves clean after detailed routing
 would save those 5 minutes. The register count is the readout's own, because every pixel has an
-8-bit reset count.
+8-bit reset count. With the column's 400-cycle reset (commit 0aed9ac) the counts
+have 9 bits, the readout holds 6,708 instances with 1,053 registers, and `make pnr` took 17.6 minutes.
