@@ -139,6 +139,33 @@ threshold-fast: build
 	@for corner in $$(echo $(FAST_CORNERS) | tr , ' '); do echo "== $$corner"; \
 	  cat build/signoff/threshold-fast/spec/threshold_fast/$$corner/post.log; done
 
+# the model's curves at 1 nA with parameters from the model bench at these corners: the first ON and
+# OFF threshold against ramp rate, and every readout event after the whole array steps by +20 % and
+# -20 % and back. The bench runs two simulations itself, so its corners go one at a time.
+CURVE_CORNERS := tt,fast,slow_hot
+
+.PHONY: model-curves plots
+
+model-curves: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CURVE_CORNERS) -j 1 --out build/signoff/model-curves
+	$(PYTHON) model/curves.py --corners $(CURVE_CORNERS) build/signoff/model-curves build/model-curves
+
+# The datasheet's plots in doc/plots/ take the model curves and runs that must be there first:
+# a whole sign-off run of signoff/shrelo.toml in PLOT_RUN (make check), make threshold-fast and
+# make scene-range. make ramp is drawn when its folder exists. matplotlib goes into a venv of its own.
+PLOT_RUN ?= build/signoff/shrelo
+PLOT_VENV := build/plot-venv
+
+$(PLOT_VENV)/bin/python:
+	$(PYTHON_EXE) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet 'matplotlib~=3.10.0'
+
+plots: model-curves $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python tools/plots.py --run $(PLOT_RUN) --model build/signoff/model-curves \
+	    --curves build/model-curves --fast build/signoff/threshold-fast --ramp build/signoff/ramp \
+	    --scene-dim build/signoff/scene-dim --scene-bright build/signoff/scene-bright \
+	    --model-corners $(CURVE_CORNERS) --out doc/plots
+
 # NOT BUILT YET
 pnr:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

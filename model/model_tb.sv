@@ -1,4 +1,5 @@
-// Ramp and step testbench of four pixel models, with the column's readout in the step runs.
+// Ramp, step and global-change testbench of four pixel models, with the column's readout in the step
+// and global runs.
 
 `timescale 1ns / 1ps
 
@@ -11,7 +12,7 @@ module model_tb;
   localparam real STEP = 50e-9;       // model and light update (s)
 
   // RUN SETTINGS
-  string mode;                        // ramp: bench reset; step: the readout resets the pixels
+  string mode;                        // ramp: bench reset; step and global: the readout resets the pixels
   real level;                         // photocurrent of every pixel before the ramp or step (A)
   real dark;                          // dark current added to every pixel (A)
   real rate;                          // ramp of ln I (1/s)
@@ -20,7 +21,10 @@ module model_tb;
   real release_taus;                  // front-end time constants tracked before a release or step
   real release_floor;                 // least time tracked before a release or step (s)
   real after;                         // run time after the release or the step (s)
+  real change;                        // global: relative step of every pixel's light
+  real hold;                          // global: time from the step back to level (s); 0 stays
   logic stepping = 1'b0;
+  logic global_change = 1'b0;
   logic configured = 1'b0;
 
   // PIXELS
@@ -74,7 +78,8 @@ module model_tb;
 
   // LIGHT
   // ramp: pixels 0 and 2 ramp ln I up from start, 1 and 3 down. step: pixel 0 steps up by
-  // 20 % and pixel 1 down by 20 % at step_time, so the array mean stays.
+  // 20 % and pixel 1 down by 20 % at step_time, so the array mean stays. global: every pixel
+  // of the array steps by change at step_time, and back to level hold later.
   real step_time = 1.0;
 
   function automatic real now();
@@ -87,19 +92,31 @@ module model_tb;
     return level * $exp(direction * rate * (since > 0.0 ? since : 0.0));
   endfunction
 
+  function automatic real global_scale();
+    if (now() < step_time || hold > 0.0 && now() >= step_time + hold)
+      return 1.0;
+    return 1.0 + change;
+  endfunction
+
   task automatic update_light();
+    real rest;
+    rest = level + dark;
     if (!stepping) begin
       light[0] = ramp(1.0) + dark;
       light[1] = ramp(-1.0) + dark;
       light[2] = light[0];
       light[3] = light[1];
+    end else if (global_change) begin
+      rest = global_scale() * level + dark;
+      for (int p = 0; p < 4; p++)
+        light[p] = rest;
     end else begin
       light[0] = (now() >= step_time ? 1.2 : 1.0) * level + dark;
       light[1] = (now() >= step_time ? 0.8 : 1.0) * level + dark;
       light[2] = level + dark;
       light[3] = level + dark;
     end
-    mean_light = (light[0] + light[1] + light[2] + light[3] + (NPIX - 4) * (level + dark)) / NPIX;
+    mean_light = (light[0] + light[1] + light[2] + light[3] + (NPIX - 4) * rest) / NPIX;
   endtask
 
   // Light moves half a step away from the models' updates, so that neither races the other.
@@ -133,8 +150,8 @@ module model_tb;
   real front_end, tracked;
 
   initial begin
-    if (!$value$plusargs("mode=%s", mode) || !(mode == "ramp" || mode == "step"))
-      $fatal(1, "+mode=ramp or +mode=step is needed");
+    if (!$value$plusargs("mode=%s", mode) || !(mode == "ramp" || mode == "step" || mode == "global"))
+      $fatal(1, "+mode=ramp, +mode=step or +mode=global is needed");
     if (!$value$plusargs("level=%g", level) || !$value$plusargs("dark=%g", dark)
         || !$value$plusargs("after=%g", after))
       $fatal(1, "+level, +dark and +after are needed");
@@ -143,7 +160,12 @@ module model_tb;
     if (!$value$plusargs("release=%g", release_at)) release_at = 0.0;
     if (!$value$plusargs("release_taus=%g", release_taus)) release_taus = 5.0;
     if (!$value$plusargs("release_floor=%g", release_floor)) release_floor = 50e-6;
-    stepping = (mode == "step");
+    if (!$value$plusargs("change=%g", change)) change = 0.0;
+    if (!$value$plusargs("hold=%g", hold)) hold = 0.0;
+    global_change = (mode == "global");
+    if (global_change && !(change > -1.0 && change != 0.0 && hold >= 0.0 && hold < after))
+      $fatal(1, "+mode=global needs +change above -1 and not 0, and +hold from 0 to below +after");
+    stepping = (mode == "step" || global_change);
     update_light();
     configured = 1'b1;
 
@@ -166,6 +188,11 @@ module model_tb;
       #(tracked * 1e9);
       step_time = now();
       $display("step %.9e", step_time);
+      if (global_change && hold > 0.0) begin
+        #(hold * 1e9);
+        $display("step %.9e", now());
+        after = after - hold;
+      end
     end
     #(after * 1e9);
     $display("end %.9e", now());

@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from conftest import BREAKAGES, CASES
-from model import bench, extract
+from model import bench, curves, extract
 from tools import trace as tracefile
 from tools.trace import ExtractError
 
@@ -206,3 +206,59 @@ def test_model_latency(tmp_path):
 def test_model_missing_parameter(tmp_path):
     with pytest.raises(bench.BenchError, match="trips must be positive"):
         bench.model_ramp(compiled(tmp_path, "model_missing.svh"), 1e-9, 0.0)
+
+
+# GLOBAL CHANGE
+
+def events_by_pixel(events, start, end):
+    found = {pixel: [] for pixel in range(4)}
+    for when, pixel, sign in events:
+        if start < when <= end:
+            found[pixel].append(sign)
+    return found
+
+
+def test_global_step_up_and_back(tmp_path):
+    # 20 % on every pixel through one 10 us lag: ON after 3.2 us, then the bias cell's 190 us
+    # adaptation takes ln 1.2 back off, which is 3.3 OFF trips less what passes in reset
+    steps, events = curves.global_events(compiled(tmp_path, "model_step.svh"), 0.0, 0.2)
+    assert steps == pytest.approx([0.0, curves.WINDOW])
+    first = 10 * US * -math.log(1 - 0.045 / (0.9 * math.log(1.2)))
+    for signs in events_by_pixel(events, 0.0, curves.WINDOW).values():
+        assert signs[0] == "ON" and 2 <= signs[1:].count("OFF") == len(signs) - 1 <= 3
+    for signs in events_by_pixel(events, curves.WINDOW, 2 * curves.WINDOW).values():
+        assert signs[0] == "OFF" and 2 <= signs[1:].count("ON") == len(signs) - 1 <= 3
+    assert min(when for when, _, _ in events) == pytest.approx(first, abs=0.15 * US)
+
+
+def test_global_counts():
+    events = [(3e-6, 0, "ON"), (0.2e-3, 0, "OFF"), (0.7e-3, 1, "OFF"), (1.1e-3, 1, "ON")]
+    table = curves.counts(events, 0.0, 1e-3)
+    assert table[0, "ON"] == 1 and table[0, "OFF"] == 1 and table[1, "OFF"] == 1
+    assert table[1, "ON"] == 0 and sum(table.values()) == 3
+
+
+def test_global_hold_past_the_run(tmp_path):
+    with pytest.raises(bench.BenchError, match="hold"):
+        bench.run_model(compiled(tmp_path, "model_step.svh"),
+                        {"mode": "global", "level": 1e-9, "dark": 0.0, "change": 0.2,
+                         "hold": 1e-3, "after": 1e-3})
+
+
+def test_curve_parameters(tmp_path):
+    values = curves.parameters(CASES / "model_step.svh")
+    assert values["TAU_ADAPT"] == pytest.approx(190e-6) and values["LEVEL_1N"] == 1e-9
+    assert curves.dark_current(values) == 0.0
+    text = (CASES / "model_step.svh").read_text().replace("  .TAU_ADAPT(0.00019)", "")
+    (tmp_path / "cut.svh").write_text(text.rstrip().rstrip("\\").rstrip(", ") + "\n")
+    with pytest.raises(curves.CurveError, match="no TAU_ADAPT"):
+        curves.parameters(tmp_path / "cut.svh")
+
+
+@pytest.mark.parametrize("rate", [0.01, 0.1])
+def test_ramp_rate_flat_gain(tmp_path, rate):
+    # only the differencing stage's 1 us lag depends on the rate
+    found = curves.ramp_thresholds(compiled(tmp_path, "model_flat.svh"), 0.0, rate)
+    lag = rate * 1e4 * 1e-6
+    assert found["ON"] == pytest.approx(100 * (math.exp(0.045 / 0.9 + lag) - 1), abs=0.01)
+    assert found["OFF"] == pytest.approx(100 * (1 - math.exp(-0.05 / 0.9 - lag)), abs=0.01)

@@ -187,6 +187,8 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | `make threshold-fast` | the threshold bench as it was before the slow ramp (16 % each way at 0.1 % per us with a reversal), every event listed, outside CI |
 | `make ramp` | the ON and OFF thresholds at 1 nA at 0.05, 0.01 and 0.002 % per us of log intensity at fast and slow_hot, at the comparator outputs, outside CI; it exits non-zero on the drawn pixel, because no ON event comes at 0.002 % per us at 70 C |
 | `make dark` | a pixel with its dark current alone beside pixels at 1 nA at fast and slow_hot: its pd and Mp1's source-gate voltage, outside CI |
+| `make model-curves` | the model bench at tt, fast and slow_hot, then the model's first ON and OFF thresholds at 1 nA on ramps of 0.002 to 0.1 % per us and every readout event after the whole array steps by +20 % and -20 % and back, into `build/model-curves/`, outside CI |
+| `make plots` | the datasheet's plots in `doc/plots/` (`tools/plots.py`, with matplotlib in a venv under `build/`), after `make model-curves`; a whole sign-off run in `build/signoff/shrelo`, `make threshold-fast` and `make scene-range` must be there first, and `make ramp` is drawn when its folder exists |
 
 `make check` is the test command; `.ci/run` installs what it uses, runs it and prints its wall time.
 The clocked benches (step, step10n, threshold, idle) drive the 50 MHz clock through kit buffers and

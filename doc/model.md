@@ -5,7 +5,8 @@ model of one pixel from its photocurrent to its ON and OFF requests. It runs in 
 step of 50 ns. Every parameter comes from block runs of the extracted pixel and its probe variant
 that the `model` bench of `signoff/shrelo.toml` makes at its own corner, so the model follows
 whatever circuit is in the tree. `model/model_tb.sv` drives four models with light ramps (bench
-reset) or with 20 % steps through the column's own readout (`readout_cosim`, 400 reset cycles).
+reset) or with 20 % steps through the column's own readout (`readout_cosim`, 400 reset cycles),
+and its `global` mode steps the whole array (below).
 
 ## Equations
 
@@ -126,3 +127,56 @@ model.threshold_pct of 13.4 % at tt, 15.5 % at slow, 11.5 % at slow_hot and 11.7
 row fails at every corner. The bench ran to its figures under the fault (model.err_pct 10.2 % to
 14.8 %). That run was stopped in its clean stage, which reruns every row of the configuration,
 clocked benches included, so signoff's verdict on the fault was not reached.
+
+## Curves for the datasheet
+
+`make model-curves` runs the model bench at tt, fast and slow_hot into
+`build/signoff/model-curves` and then `model/curves.py`, which compiles the testbench with each
+corner's `pixel_parameters.svh` and writes two curves at 1 nA into `build/model-curves/`:
+
+- `ramp_rate.txt`: the first ON of pixel 0 and the first OFF of pixel 1 on ramps of log intensity
+  at 0.002, 0.005, 0.01, 0.02, 0.04 and 0.1 % per us, released as in the bench's sweep (five
+  front-end time constants into the ramp, at least 50 us). Each ramp runs 0.25 of ln I past its
+  release, and "none" means that no event came within it.
+- `global.txt`: every readout event in the testbench's `global` mode. All 64 pixels of the array
+  (the four models and the 60 in the array mean) step by +20 % or -20 % and return to 1 nA 1 ms
+  later, and the readout resets the pixels as in the step runs. The driver prints the count of
+  each pixel and sign within 1 ms of each step, which is at least five adaptation time
+  constants at every corner of the run.
+
+Figures from `make model-curves` on the circuit of commit a845feb (extracted pixel, model bench
+at each corner), thresholds in %:
+
+| rate (% per us) | tt ON | tt OFF | fast ON | fast OFF | slow_hot ON | slow_hot OFF |
+|---|---|---|---|---|---|---|
+| 0.002 | 5.17 | 5.97 | none | none | 10.09 | none |
+| 0.005 | 5.31 | 5.78 | 6.13 | 8.45 | 5.78 | 6.60 |
+| 0.01 | 5.37 | 5.74 | 5.15 | 6.38 | 5.19 | 5.63 |
+| 0.02 | 5.42 | 5.75 | 4.82 | 5.82 | 4.97 | 5.32 |
+| 0.04 | 5.49 | 5.81 | 4.73 | 5.65 | 4.93 | 5.25 |
+| 0.1 | 5.69 | 6.04 | 4.84 | 5.76 | 5.08 | 5.41 |
+
+At tt the curve is flat within 0.5 %, apart from the latency times the rate at 0.1 % per us. At
+the hot corners the leak across C2 (579 per s at fast and 421 per s at slow_hot) relaxes the
+signal within a few milliseconds, so slow ramps read high and the slowest gives no event. The
+transistors show the same rise, but at 0.002 % per us it is their ON event that never comes
+(failure note "The floating node's junctions leak across C2 at 70 C"). The model's leak is linear
+and the same for both signs, while the junctions leak most on an ON excursion, and its drift after
+a release is a line fitted over 0.5 ms that the slowest ramp carries for about 25 ms. Below about
+0.01 % per us at 70 C the model shows that the leak matters, not which sign fails first.
+
+After a global step every pixel fires once with the step's sign, 3.1 us to 6.5 us later, and
+then events of the opposite sign while the bias cell adapts. The four pixels gave the same counts at
+every corner:
+
+| step | tt | fast | slow_hot |
+|---|---|---|---|
+| +20 % | 1 ON, 2 OFF | 1 ON, 2 OFF | 1 ON, 2 OFF |
+| back (-17 %) | 1 OFF, 2 ON | 1 OFF, 3 ON | 1 OFF, 2 ON |
+| -20 % | 1 OFF, 3 ON | 1 OFF, 3 ON | 1 OFF, 3 ON |
+| back (+25 %) | 1 ON, 3 OFF | 1 ON, 2 OFF | 1 ON, 3 OFF |
+
+ln(1 + c)/theta, with the sweep's thresholds at 1 nA, is 3.0 to 4.8 events of the opposite sign.
+Fewer come, because the bias cell adapts during the first event's latency and reset (about
+13 us of a 116 us to 142 us time constant), and the part of ln(1 + c) left under one threshold is
+never reported.
