@@ -387,7 +387,7 @@ def save(plt, fig, path, note, caption):
     print(f"{path}: {caption}")
 
 
-def legend_entries(plt, entries, axes, location):
+def legend_entries(entries, axes, location):
     from matplotlib.lines import Line2D
     handles = [Line2D([], [], **style) for _, style in entries]
     axes.legend(handles, [label for label, _ in entries], loc=location, ncol=2)
@@ -424,8 +424,10 @@ def threshold_light(plt, arguments, out):
     axes.set_xscale("log")
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("contrast threshold (%)")
-    axes.set_ylim(WINDOW[0], WINDOW[1])
-    legend_entries(plt, corner_entries(dict.fromkeys(list(points) + list(sweeps))) + [
+    shown = [value for values in points.values() for pair in values.values() for value in pair]
+    shown += [value for rows in sweeps.values() for row in rows for value in row[1:3]]
+    axes.set_ylim(min(WINDOW[0], min(shown) - 0.3), max(WINDOW[1], max(shown) + 0.3))
+    legend_entries(corner_entries(dict.fromkeys(list(points) + list(sweeps))) + [
         ("ON, extracted", {"color": "0.3", "marker": "^", "linestyle": "none"}),
         ("OFF, extracted", {"color": "0.3", "marker": "v", "linestyle": "none",
                             "markerfacecolor": "none"}),
@@ -459,7 +461,7 @@ def latency_light(plt, arguments, out):
     plain_ticks(axes.yaxis, [3, 5, 10, 20, 50])
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("latency of a 20 % step (us)")
-    legend_entries(plt, corner_entries(dict.fromkeys(list(points) + list(sweeps))) + [
+    legend_entries(corner_entries(dict.fromkeys(list(points) + list(sweeps))) + [
         ("worst of ON and OFF, extracted", {"color": "0.3", "marker": "o", "linestyle": "none"}),
         ("ON, model", {"color": "0.3", "linestyle": "-"}),
         ("OFF, model", {"color": "0.3", "linestyle": "--"})], axes, "upper right")
@@ -486,13 +488,19 @@ def threshold_ramp_rate(plt, arguments, out):
     kind = kinds(list(corner_folders(fast_run)) + (list(corner_folders(ramp_run)) if ramp else []))
 
     fig, axes = figure(plt, f"Threshold at 1 nA against ramp rate, model (lines) and {kind} (points)")
-    top = 13.0
+    shown = [value for table in curves.values() for pair in table.values() for value in pair
+             if value is not None]
+    shown += [contrast for points in fast.values() for part in points.values()
+              for _, contrast in part.values()]
+    shown += [value for table in ramp.values() for values in table.values()
+              for value in values.values() if value is not None]
+    top = max(13.0, max(shown) + 1.0)
     missing = []
     for corner, table in curves.items():
         rates = sorted(table)
         for index, style in ((0, "-"), (1, "--")):
-            shown = [(rate, table[rate][index]) for rate in rates if table[rate][index] is not None]
-            axes.plot([rate for rate, _ in shown], [value for _, value in shown], style,
+            drawn = [(rate, table[rate][index]) for rate in rates if table[rate][index] is not None]
+            axes.plot([rate for rate, _ in drawn], [value for _, value in drawn], style,
                       color=COLOURS[corner], linewidth=1)
             for rate in rates:
                 if table[rate][index] is None:
@@ -519,7 +527,7 @@ def threshold_ramp_rate(plt, arguments, out):
     plain_ticks(axes.xaxis, [0.002, 0.005, 0.01, 0.02, 0.05, 0.1])
     axes.set_xlabel("ramp rate of log intensity (% per us)")
     axes.set_ylabel("first threshold after a release (%)")
-    axes.set_ylim(3.0, top + 0.5)
+    axes.set_ylim(min(3.0, min(shown) - 0.3), top + 0.5)
     entries = corner_entries(dict.fromkeys(list(curves) + list(fast) + list(ramp))) + [
         ("ON, model", {"color": "0.3", "linestyle": "-"}),
         ("OFF, model", {"color": "0.3", "linestyle": "--"}),
@@ -529,7 +537,7 @@ def threshold_ramp_rate(plt, arguments, out):
     if missing:
         entries.append(("no event (drawn at the top)", {"color": "0.3", "marker": "x",
                                                         "linestyle": "none"}))
-    legend_entries(plt, entries, axes, "upper center")
+    legend_entries(entries, axes, "upper center")
     note = (f"model: {arguments.curves / 'ramp_rate.txt'}; {kind}: threshold_fast post.log of "
             f"{arguments.fast} at {FAST_RATE:g} % per us linear in current"
             + (f", ramp traces of {arguments.ramp}" if ramp else ", no ramp record"))
@@ -553,7 +561,7 @@ def scene_range(plt, arguments, out):
     kind = kinds(folders)
 
     fig, axes = figure(plt, f"Threshold of a pixel away from the array mean, {kind}")
-    edge = SCENE_LIMIT * 1.5
+    edge = max([SCENE_LIMIT * 1.5] + [abs(point[3]) + 5 for point in points if point[3] is not None])
     missed = False
     for mean, ratio, sign, deviation in points:
         shift = 1.03 if sign == "ON" else 1 / 1.03
@@ -579,7 +587,7 @@ def scene_range(plt, arguments, out):
     if missed:
         entries.append(("missed (drawn at the edge)", {"color": "0.3", "marker": "x",
                                                        "linestyle": "none"}))
-    legend_entries(plt, entries, axes, "lower left")
+    legend_entries(entries, axes, "lower left")
     note = (f"{kind}: scene bench at {', '.join(arguments.corners)} of {arguments.run}, "
             f"{arguments.scene_dim}, {arguments.scene_bright}")
     save(plt, fig, out / "scene_range.png", arguments.note + note,
