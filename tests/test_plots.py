@@ -185,3 +185,10 @@ def test_run_value(tmp_path):
         plots.run_value(path, "latency_stretch", "tt")
     with pytest.raises(plots.InputError, match="2 values of settle"):
         plots.run_value(path, "settle", "tt")
+
+
+def test_ramp_record_against_the_light(tmp_path):
+    folder = ramp_folder(tmp_path, ["ramp_0.002_wrong_sign"])
+    (folder / "ramp_0.002_wrong_sign").rename(folder / "ramp_0.002")
+    with pytest.raises(plots.InputError, match="pixel 1 fired ON .* against the light"):
+        plots.ramp_record(folder, [(0.002, 120e-6, "ramp_0.002")])

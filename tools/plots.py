@@ -281,6 +281,9 @@ def ramp_record(folder, runs):
         for result in results:
             key = (result.event.pixel, result.event.sign)
             if result.counted and values[key] is None:
+                if result.contrast <= 0:
+                    raise InputError(f"{Path(folder) / name}: pixel {key[0]} fired {key[1]} at "
+                                     f"{result.event.time * 1e6:.4f} us against the light")
                 values[key] = result.contrast
         table[rate] = values
     return table
@@ -547,51 +550,64 @@ def threshold_ramp_rate(plt, arguments, out):
 
 def scene_range(plt, arguments, out):
     points, folders = [], []
-    for corner in arguments.corners:
+    for corner in [] if arguments.scene_range_only else arguments.corners:
         folder = arguments.run / "spec" / "scene" / corner
         values = scene_thresholds(folder / "post.log")
         folders.append(folder)
         for pixel, ratio in SCENE_DEFAULTS.items():
-            points += scene_points(values, pixel, ratio)
+            points += [(corner,) + point for point in scene_points(values, pixel, ratio)]
     for name, run in (("dim", arguments.scene_dim), ("bright", arguments.scene_bright)):
         for folder in corner_folders(run / "spec" / "scene"):
-            _, ratio = swept_ratio(folder, name)
-            points += scene_points(scene_thresholds(folder / "post.log"), SCENE_PIXELS[name], ratio)
+            corner, ratio = swept_ratio(folder, name)
+            values = scene_thresholds(folder / "post.log")
+            points += [(corner,) + point for point in scene_points(values, SCENE_PIXELS[name], ratio)]
             folders.append(folder)
     kind = kinds(folders)
 
+    # Deviations past twice the limit are drawn on the axis edge and listed in the caption.
     fig, axes = figure(plt, f"Threshold of a pixel away from the array mean, {kind}")
-    edge = max([SCENE_LIMIT * 1.5] + [abs(point[3]) + 5 for point in points if point[3] is not None])
-    missed = False
-    for mean, ratio, sign, deviation in points:
+    edge = 2 * SCENE_LIMIT
+    missed, beyond = [], []
+    for corner, mean, ratio, sign, deviation in points:
         shift = 1.03 if sign == "ON" else 1 / 1.03
+        colour = MEAN_COLOURS[mean]
         if deviation is None:
-            missed = True
-            axes.plot(ratio * shift, edge, "x", color=MEAN_COLOURS[mean], markersize=6)
-            continue
-        axes.plot(ratio * shift, deviation, "^" if sign == "ON" else "v",
-                  color=MEAN_COLOURS[mean], markersize=4,
-                  markerfacecolor=None if sign == "ON" else "none")
+            missed.append(f"{corner} {mean} {ratio:g} {sign}")
+            axes.plot(ratio * shift, edge + 6, "x", color=colour, markersize=6)
+        elif abs(deviation) > edge:
+            beyond.append(f"{corner} {mean} {ratio:g} {sign} {deviation:+.0f} %")
+            axes.plot(ratio * shift, math.copysign(edge, deviation), "D", color=colour,
+                      markersize=4, markerfacecolor="none")
+        else:
+            axes.plot(ratio * shift, deviation, "^" if sign == "ON" else "v", color=colour,
+                      markersize=4, markerfacecolor=None if sign == "ON" else "none")
     for limit in (-SCENE_LIMIT, SCENE_LIMIT):
         axes.axhline(limit, color="0.5", linestyle=":", linewidth=1)
     axes.set_xscale("log")
     plain_ticks(axes.xaxis, [0.02, 0.05, 0.1, 0.3, 1, 3, 6])
     axes.set_xlabel("pixel light / array mean")
     axes.set_ylabel("threshold against a pixel at the mean (%)")
-    axes.set_ylim(-edge - 3, edge + 3)
+    axes.set_ylim(-edge - 3, edge + 9)
     entries = [(f"mean {label}A", {"color": colour, "marker": "s", "linestyle": "none"})
                for label, colour in MEAN_COLOURS.items()] + [
         ("ON", {"color": "0.3", "marker": "^", "linestyle": "none"}),
         ("OFF", {"color": "0.3", "marker": "v", "linestyle": "none", "markerfacecolor": "none"}),
         (f"limit +-{SCENE_LIMIT:g} %", {"color": "0.5", "linestyle": ":"})]
+    if beyond:
+        entries.append((f"beyond +-{edge:g} % (on the edge)",
+                        {"color": "0.3", "marker": "D", "linestyle": "none",
+                         "markerfacecolor": "none"}))
     if missed:
-        entries.append(("missed (drawn at the edge)", {"color": "0.3", "marker": "x",
-                                                       "linestyle": "none"}))
+        entries.append(("missed (at the top)", {"color": "0.3", "marker": "x",
+                                                "linestyle": "none"}))
     legend_entries(entries, axes, "lower left")
-    note = (f"{kind}: scene bench at {', '.join(arguments.corners)} of {arguments.run}, "
-            f"{arguments.scene_dim}, {arguments.scene_bright}")
+    whole = ("not the whole run's" if arguments.scene_range_only
+             else f"{', '.join(arguments.corners)} of {arguments.run}")
+    note = (f"{kind}: scene bench, every corner of {arguments.scene_dim} and "
+            f"{arguments.scene_bright}, {whole}")
     save(plt, fig, out / "scene_range.png", arguments.note + note,
-         f"intra-scene range, every corner; {note}")
+         f"intra-scene range; {note}; beyond the axis: {', '.join(beyond) or 'none'}; "
+         f"missed: {', '.join(missed) or 'none'}")
 
 
 def settle_light(plt, arguments, out):
@@ -704,6 +720,9 @@ def parser():
                         help="the ramp record of make ramp, left out when the folder is absent")
     parser.add_argument("--scene-dim", type=Path, default=Path("build/signoff/scene-dim"))
     parser.add_argument("--scene-bright", type=Path, default=Path("build/signoff/scene-bright"))
+    parser.add_argument("--scene-range-only", action="store_true",
+                        help="draw the intra-scene range from the scene-range runs alone, whose "
+                             "0.1 and 3 runs repeat the whole run's scene bench")
     parser.add_argument("--corners", type=lambda text: name_list(text, CORNERS, "corner"),
                         default=CORNERS, help="corners of the whole run; default every corner")
     parser.add_argument("--model-corners", type=lambda text: name_list(text, CORNERS, "corner"),
