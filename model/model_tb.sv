@@ -1,5 +1,4 @@
-// Ramp, step and global-change testbench of four pixel models, with the column's readout in the step
-// and global runs.
+// Four pixel models on ramps, on steps and on global changes of light, with the column's readout.
 
 `timescale 1ns / 1ps
 
@@ -12,7 +11,7 @@ module model_tb;
   localparam real STEP = 50e-9;       // model and light update (s)
 
   // RUN SETTINGS
-  string mode;                        // ramp: bench reset; step and global: the readout resets the pixels
+  string mode;                        // ramp: bench reset; step, global: the readout resets them
   real level;                         // photocurrent of every pixel before the ramp or step (A)
   real dark;                          // dark current added to every pixel (A)
   real rate;                          // ramp of ln I (1/s)
@@ -150,7 +149,8 @@ module model_tb;
   real front_end, tracked;
 
   initial begin
-    if (!$value$plusargs("mode=%s", mode) || !(mode == "ramp" || mode == "step" || mode == "global"))
+    if (!$value$plusargs("mode=%s", mode)
+        || !(mode == "ramp" || mode == "step" || mode == "global"))
       $fatal(1, "+mode=ramp, +mode=step or +mode=global is needed");
     if (!$value$plusargs("level=%g", level) || !$value$plusargs("dark=%g", dark)
         || !$value$plusargs("after=%g", after))

@@ -95,7 +95,8 @@ def corner_folders(bench_folder):
 
 # LIGHT BENCH
 
-LIGHT_ROW = re.compile(r"^(\w+)\s+(\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(ref|\d+\.\d+)\s+(ref|\d+\.\d+)$")
+LIGHT_ROW = re.compile(r"^(\w+)\s+(\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)"
+                       r"\s+(ref|\d+\.\d+)\s+(ref|\d+\.\d+)$")
 FIGURE = re.compile(r"^(\w+) = (-?[\d.]+)$")
 
 
@@ -135,7 +136,8 @@ def model_sweep(path):
         match = SWEEP_ROW.match(line.strip())
         if not match:
             raise unparsed(path, number, line)
-        rows.append((float(match.group(1)) * 1e-12,) + tuple(float(field) for field in match.groups()[1:]))
+        fields = [float(field) for field in match.groups()]
+        rows.append(tuple([fields[0] * 1e-12] + fields[1:]))
     if len(rows) < 2:
         raise InputError(f"{path}: fewer than two light levels")
     return rows
@@ -173,16 +175,19 @@ def model_global(path):
     for number, line in enumerate(lines[1:], start=2):
         step, event = GLOBAL_STEP.match(line), GLOBAL_EVENT.match(line)
         if step:
-            run = runs.setdefault((step.group(1), int(step.group(2))), {"steps": [], "events": []})
+            run = runs.setdefault((step.group(1), int(step.group(2))),
+                                  {"steps": [], "events": []})
             run["steps"].append((float(step.group(3)), float(step.group(4))))
         elif event:
-            run = runs.setdefault((event.group(1), int(event.group(2))), {"steps": [], "events": []})
+            run = runs.setdefault((event.group(1), int(event.group(2))),
+                                  {"steps": [], "events": []})
             run["events"].append((float(event.group(3)), int(event.group(4)), event.group(5)))
         else:
             raise unparsed(path, number, line)
     for key, run in runs.items():
         if len(run["steps"]) != 2:
-            raise InputError(f"{path}: {key[0]} {key[1]:+d} %: {len(run['steps'])} steps, 2 expected")
+            raise InputError(f"{path}: {key[0]} {key[1]:+d} %: {len(run['steps'])} steps, "
+                             "2 expected")
     if not runs:
         raise InputError(f"{path}: no runs")
     return runs
@@ -214,7 +219,7 @@ EVENT_ROW = re.compile(r"^([\d.]+) us\s+(ON|OFF)\s+pixel (\d+)\s+(?:(-?[\d.]+) %
 
 
 def event_list(path):
-    """Events of a threshold post.log as (time s, pixel, sign, contrast % or None if not counted)."""
+    """Events of a threshold post.log as (time s, pixel, sign, contrast % or None)."""
     events, figures = [], {}
     for number, line in enumerate(read_lines(path), start=1):
         if not line.strip():
@@ -490,7 +495,8 @@ def threshold_ramp_rate(plt, arguments, out):
         ramp = {folder.name: ramp_record(folder, runs) for folder in corner_folders(ramp_run)}
     kind = kinds(list(corner_folders(fast_run)) + (list(corner_folders(ramp_run)) if ramp else []))
 
-    fig, axes = figure(plt, f"Threshold at 1 nA against ramp rate, model (lines) and {kind} (points)")
+    fig, axes = figure(plt, f"Threshold at 1 nA against ramp rate, model (lines) and {kind} "
+                            "(points)")
     shown = [value for table in curves.values() for pair in table.values() for value in pair
              if value is not None]
     shown += [contrast for points in fast.values() for part in points.values()
@@ -560,7 +566,8 @@ def scene_range(plt, arguments, out):
         for folder in corner_folders(run / "spec" / "scene"):
             corner, ratio = swept_ratio(folder, name)
             values = scene_thresholds(folder / "post.log")
-            points += [(corner,) + point for point in scene_points(values, SCENE_PIXELS[name], ratio)]
+            points += [(corner,) + point
+                       for point in scene_points(values, SCENE_PIXELS[name], ratio)]
             folders.append(folder)
     kind = kinds(folders)
 
@@ -629,8 +636,8 @@ def settle_light(plt, arguments, out):
     low, high = axes.get_ylim()
     for start, end, final, settling in segments:
         axes.annotate(f"settled in {settling * 1e3:.2f} ms", ((start + settling) * 1e3, final),
-                      xytext=(4, 6 if final < (low + high) / 2 else -12), textcoords="offset points",
-                      fontsize=7, color="tab:blue")
+                      xytext=(4, 6 if final < (low + high) / 2 else -12),
+                      textcoords="offset points", fontsize=7, color="tab:blue")
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("vga (V)")
     note = (f"{kind}: settle bench, settle_light.dat and post.log of {folder}; every pixel from "
@@ -652,7 +659,8 @@ def global_step(plt, arguments, out):
         for row, corner in enumerate(corners):
             run = runs.get((corner, change))
             if run is None:
-                raise InputError(f"{arguments.curves / 'global.txt'}: no {change:+d} % run at {corner}")
+                raise InputError(f"{arguments.curves / 'global.txt'}: no {change:+d} % run "
+                                 f"at {corner}")
             for pixel in range(4):
                 level = row * 5 + pixel
                 for when, number, sign in run["events"]:
@@ -678,7 +686,8 @@ def global_step(plt, arguments, out):
     counts = []
     for (corner, change), run in runs.items():
         for (start, _), end in zip(run["steps"], [run["steps"][1][0], math.inf]):
-            signs = [sign for when, pixel, sign in run["events"] if start < when <= end and pixel == 0]
+            signs = [sign for when, pixel, sign in run["events"]
+                     if start < when <= end and pixel == 0]
             counts.append(f"{corner} {change:+d} % step at {start:g} us: pixel 0 "
                           f"{signs.count('ON')} ON {signs.count('OFF')} OFF")
     note = f"model: {arguments.curves / 'global.txt'}, parameters of {arguments.model}"
