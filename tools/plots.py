@@ -483,9 +483,16 @@ def threshold_ramp_rate(plt, arguments, out):
     curves = model_ramp_rate(arguments.curves / "ramp_rate.txt")
     fast_run = arguments.fast / "spec" / "threshold_fast"
     fast = {}
-    for folder in corner_folders(fast_run):
+    fast_folders = [folder for folder in corner_folders(fast_run)
+                    if arguments.fast_corners is None or folder.name in arguments.fast_corners]
+    missing = [corner for corner in arguments.fast_corners or []
+               if corner not in [folder.name for folder in fast_folders]]
+    if missing:
+        raise InputError(f"{fast_run}: no run at {', '.join(missing)}")
+    for folder in fast_folders:
+        events = event_list(folder / "post.log")
         try:
-            fast[folder.name] = fast_points(event_list(folder / "post.log"))
+            fast[folder.name] = fast_points(events)
         except InputError as error:
             raise InputError(f"{folder / 'post.log'}: {error}") from None
     ramp_run = arguments.ramp / "spec" / "ramp"
@@ -493,7 +500,7 @@ def threshold_ramp_rate(plt, arguments, out):
     if arguments.ramp.is_dir():
         runs = ramp_runs()
         ramp = {folder.name: ramp_record(folder, runs) for folder in corner_folders(ramp_run)}
-    kind = kinds(list(corner_folders(fast_run)) + (list(corner_folders(ramp_run)) if ramp else []))
+    kind = kinds(fast_folders + (list(corner_folders(ramp_run)) if ramp else []))
 
     fig, axes = figure(plt, f"Threshold at 1 nA against ramp rate, model (lines) and {kind} "
                             "(points)")
@@ -548,7 +555,7 @@ def threshold_ramp_rate(plt, arguments, out):
                                                         "linestyle": "none"}))
     legend_entries(entries, axes, "upper center")
     note = (f"model: {arguments.curves / 'ramp_rate.txt'}; {kind}: threshold_fast post.log of "
-            f"{arguments.fast} at {FAST_RATE:g} % per us linear in current"
+            f"{arguments.fast} at {', '.join(fast)}, {FAST_RATE:g} % per us linear in current"
             + (f", ramp traces of {arguments.ramp}" if ramp else ", no ramp record"))
     save(plt, fig, out / "threshold_ramp_rate.png", arguments.note + note,
          f"threshold against ramp rate; {note}; no event: {', '.join(missing) or 'none missing'}")
@@ -725,6 +732,8 @@ def parser():
                         help="the model curves of make model-curves")
     parser.add_argument("--fast", type=Path, default=Path("build/signoff/threshold-fast"),
                         help="the fast-ramp record of make threshold-fast")
+    parser.add_argument("--fast-corners", type=lambda text: name_list(text, CORNERS, "corner"),
+                        help="corners of the fast-ramp record; default every one in its folder")
     parser.add_argument("--ramp", type=Path, default=Path("build/signoff/ramp"),
                         help="the ramp record of make ramp, left out when the folder is absent")
     parser.add_argument("--scene-dim", type=Path, default=Path("build/signoff/scene-dim"))
