@@ -1,0 +1,676 @@
+Shrelo pixel column
+===================
+
+Shrelo is a column of four temporal-contrast pixels for a SKY130 event-vision sensor, with the
+global adaptive bias cell that serves their array and a clocked readout. A pixel reports a signed
+event when its photocurrent has moved by about 5 % contrast since its last reset, without trim.
+Each pixel clamps its photodiode with an active-input photoreceptor, copies the photocurrent through
+a source-driven PMOS mirror into a stack of three diode-connected nfet_01v8_lvt (a transimpedance
+preamplifier with about four times the gain of a plain log photoreceptor), buffers the stack
+voltage, and differentiates it with a switched-capacitor amplifier (C1/C2 = 12, MIM). Two
+common-source comparators raise an ON or OFF request. The readout synchronises the requests, grants
+them by fixed priority, presents the address and sign, and resets the granted pixel. The bias cell
+holds the array's mean stack current at I_b1 = 10 nA over three decades of light.
+
+Block diagram
+-------------
+
+::
+
+     pd  +---------------+ vph +--------------+ vbuf +--------------+ vdiff +-------------+ on/off
+    ---->| photoreceptor |---->| preamp       |----->| diffamp      |------>| comparators |-------+
+         | Mp1, clamp,   |     | Mp2 mirror,  |      | C1 12 units, |       | ON, OFF     |       |
+         | Mp3 copy      |     | lvt stack,   |      | C2, reset    |       +-------------+       |
+         +---------------+     | follower     |      +--------------+                             |
+              | avg            +--------------+             ^ rst                                 v
+              v                       ^ vga                 |                      +----------------------+
+         +-------------------------------------+            +----------------------| readout (per column) |
+         | bias cell (one for the array):      |                      pix_rst      | synchronisers,       |
+         | replica photoreceptor and Mp2,      |                                   | fixed priority,      |
+         | averaging capacitor, V_G reference, |                                   | reset counters,      |
+         | bias masters, power-on preset       |                                   | start-up hold        |
+         +-------------------------------------+                                   +----------------------+
+                                                                                     ev_valid ev_addr ev_sign
+
+Pins
+----
+
+The column (``cells/column.spice``, subcircuit ``column``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Meaning
+   * - pd0 to pd3
+     - in
+     - vdd
+     - Photodiode node of each pixel. The photodiode is outside the cell, and its cathode joins here.
+   * - clk
+     - in
+     - vddd
+     - Readout clock, 50 MHz.
+   * - rst_n
+     - in
+     - vddd
+     - Readout reset, active low, asserted asynchronously and released on the clock.
+   * - ev_ready
+     - in
+     - vddd
+     - The consumer takes the presented event at a rising clock edge where ev_valid and ev_ready
+       are both high.
+   * - ev_valid
+     - out
+     - vddd
+     - An event is presented.
+   * - ev_addr1, ev_addr0
+     - out
+     - vddd
+     - Address of the presented pixel.
+   * - ev_sign
+     - out
+     - vddd
+     - 1 for an ON event (light up), 0 for OFF.
+   * - pix_rst0 to pix_rst3
+     - out
+     - vddd
+     - Each pixel's reset as the readout drives it, high while the pixel is held in reset.
+   * - vg, vga, vbpr, vbsf, vbdiff, vbon, vboff
+     - in
+     - vdd
+     - Bias lines from the bias cell, shared by every pixel of the array.
+   * - avg
+     - out
+     - vdd
+     - Each pixel's quarter copy of its photocurrent, summed over the array into the bias cell.
+   * - vdd
+     - supply
+     -
+     - Analog supply of the pixels and the bias cell.
+   * - vddd
+     - supply
+     -
+     - Logic supply of the readout and its input buffers, at the same voltage as vdd.
+   * - vss
+     - ground
+     -
+     - Common ground.
+
+The bias cell (``cells/biascell.spice``, subcircuit ``biascell``, parameter ``npix``) takes the
+bench currents below on its ``ib*`` pins, drives the bias lines, and sinks the array's avg line.
+Its ``vgadrive`` pin is tied to vga.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd and vddd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Mean photocurrent of the array
+     - 0.01
+     - 1
+     - 10
+     - nA
+   * - A pixel's photocurrent against the array mean
+     - 1/10
+     -
+     - 3
+     -
+   * - Photodiode dark current (bench model), 1 pA at 70 C halving every 7 C
+     -
+     -
+     - 1
+     - pA
+   * - Photodiode capacitance (bench model at 0.42 V reverse bias, tt)
+     -
+     - 35
+     -
+     - fF
+   * - Clock
+     -
+     - 50
+     -
+     - MHz
+   * - Pixels served by one bias cell (``npix``)
+     - 20
+     - 64
+     -
+     -
+
+The corners of every figure below are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), slow_hot
+(ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C). The smallest array is the record of
+``make array-size`` (run D below). An array of fewer pixels lets one pixel's change move the mean
+enough that the bias cell's adaptation fires the others.
+
+Bias currents
+-------------
+
+The bias currents come from the chip's reference and are the same at every corner. A current
+"into" a pin is sunk by the bias cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 55
+
+   * - Pin
+     - Current
+     - Direction
+     - Use
+   * - ib1
+     - 10 nA
+     - into
+     - I_b1, the mean stack current that the loop holds, and the replica sinks' reference
+   * - ibpr
+     - 10 nA
+     - out of
+     - the photoreceptor's clamp load (four units in series, 40 nA a pixel)
+   * - ibsf
+     - 4 nA
+     - into
+     - the follower sink (8 nA a pixel)
+   * - ibdiff
+     - 20 nA
+     - into
+     - the differencing amplifier's load
+   * - ibon
+     - 17.0 nA
+     - into
+     - the ON comparator's load, set so that the static thresholds centre at tt
+   * - iboff
+     - 23.2 nA
+     - into
+     - the OFF comparator's load
+   * - ibg
+     - 20 nA
+     - out of
+     - the V_G reference, at 4 I_b1 through its diodes
+
+Start-up and reset
+------------------
+
+- While rst_n is low every pix_rst is high and ev_valid is low, from the first instant, with or
+  without a clock.
+- rst_n is released on the clock through a two-flop synchroniser. The readout then holds every
+  pixel in reset for 150000 cycles (3 ms at 50 MHz), and presents nothing meanwhile.
+- The bias cell settles from a supply ramp from zero within 1.40 ms at the worst corner (run A),
+  so the hold leaves more than 1.5 ms of margin. No pixel fires within 1 ms after the hold ends,
+  at 100 pA, 1 nA and 10 nA of constant light, at every corner (run A, powerup row).
+- After each granted event the pixel's pix_rst is high for 400 cycles (8 us), which lets the
+  differencing amplifier settle. Each pixel has its own counter, so other pixels are granted
+  meanwhile. A pixel is masked for two cycles after its reset falls, so a request that was still
+  in the synchroniser is never granted.
+- A pixel's request must fall within its reset plus those two cycles. The comparators do this in
+  about 0.6 us (ON) and 1.5 us (OFF) at tt (run C).
+
+Electrical characteristics
+--------------------------
+
+Run A is the whole clean-clone ``.ci/run`` on commit 0a04a05 (2026-12-21, empty HOME, shared
+limits beside it). Every figure of run A is from the extracted pixel: four drawn and extracted
+pixels in the column, the bias cell, the rest of the array and the readout's kit cells from their
+SPICE netlists. Each corner's figure is the worst of its bench there, and a threshold is the value
+with the least margin to 3 % or 8 %. Min and max are over the four corners; typ is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - ON threshold
+     - ramp of log intensity at 0.04 % per us, 1 nA, first event after a release
+     - 4.87
+     - 5.43
+     - 5.97
+     - %
+     - A
+   * - OFF threshold
+     - as above
+     - 4.98
+     - 5.44
+     - 5.71
+     - %
+     - A
+   * - Threshold sigma, ON
+     - 30 fixed seeds, tt
+     -
+     - 0.80
+     -
+     - %
+     - A
+   * - Threshold sigma, OFF
+     - 30 fixed seeds, tt
+     -
+     - 0.36
+     -
+     - %
+     - A
+   * - Threshold change over light
+     - 10 pA, 100 pA, 10 nA against 1 nA, bias cell adapted, 0.01 % per us
+     - 10.1
+     - 11.8
+     - 15.7
+     - %
+     - A
+   * - Lowest margin of any threshold to 3 % or 8 % over light
+     - as above
+     - 4.52
+     - 4.57
+     - 4.63
+     - %
+     - A
+   * - Latency, 20 % step at 1 nA, through the readout
+     - to the step's first event
+     - 6.12
+     - 6.22
+     - 7.00
+     - us
+     - A
+   * - Latency, 20 % step at 10 nA
+     - as above
+     - 4.62
+     - 4.72
+     - 5.18
+     - us
+     - A
+   * - Bias settling
+     - supply ramp from zero, and light steps 100 pA to 1 nA and back
+     - 0.97
+     - 1.16
+     - 1.40
+     - ms
+     - A
+   * - Mp2 source-drain voltage
+     - 10 pA
+     - 166
+     - 579
+     - 1105
+     - mV
+     - A
+   * - Pixel supply current, biases included
+     - tt, 1 nA, no events
+     -
+     - 116.6
+     -
+     - nA
+     - A
+   * - Phase margin, photoreceptor loop
+     - 10 pA to 10 nA
+     - 58.2
+     - 62.4
+     - 66.0
+     - deg
+     - A
+   * - Phase margin, differencing loop
+     -
+     - 122.7
+     - 122.7
+     - 128.5
+     - deg
+     - A
+   * - Phase margin, bias loop
+     -
+     - 87.2
+     - 87.4
+     - 88.0
+     - deg
+     - A
+   * - Threshold change of a pixel at 1/10 or 3 times the mean
+     - 100 pA, 1 nA and 10 nA means, 25 % ramps
+     - 10.1
+     - 12.4
+     - 14.2
+     - %
+     - A
+   * - Noise between a reset and an event, rms contrast
+     - 10 pA, estimate from .noise at vdiff, 100 Hz to 10 MHz
+     - 1.10
+     - 1.12
+     - 1.22
+     - %
+     - A
+   * - Model threshold against the transistors'
+     - 1 nA ramp, timed model with parameters from block runs at the same corner
+     - 5.19
+     - 6.70
+     - 7.99
+     - %
+     - A
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
+silent in transient. It is above the project's own 1.0 % target at 10 pA (see Known limits), and
+under it at 1 nA and 10 nA at every corner.
+
+Yield
+-----
+
+The mismatch bench ramps one pixel of the column at 1 nA with the kit's mismatch drawn for every
+device, and takes the first ON and the first OFF threshold after a release. ``make yield`` runs it
+at slow and fast with the same 30 fixed seeds as the sigma rows at tt (run B, extracted pixel).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 12 12 26
+
+   * - Corner
+     - Seeds
+     - ON lowest
+     - ON highest
+     - OFF lowest
+     - OFF highest
+     - Seeds outside 3 to 8 %
+   * - slow
+     - 30
+     - 3.97
+     - 7.85
+     - 5.09
+     - 6.80
+     - 0
+   * - fast
+     - 30
+     - 3.17
+     - 6.29
+     - 4.70
+     - 5.96
+     - 0
+
+Thresholds are in %. Over the 30 seeds the ON threshold has a mean of 6.08 % and a sigma of
+0.91 % at slow, and 4.83 % and 0.74 % at fast; OFF has a sigma of 0.42 % and 0.30 %. Every seed
+is inside the window, but a normal distribution with those figures puts about 1.7 % of pixels
+above 8 % (ON at slow) and about 0.7 % below 3 % (ON at fast). The specification holds the sigma
+at typical only; an array of 64 pixels at the slow corner should expect about one pixel whose ON
+threshold reads above 8 %.
+
+Readout
+-------
+
+The readout is one SystemVerilog module (``rtl/readout.sv``) with parameters N (pixels),
+RESET_CYCLES and STARTUP_CYCLES. The column uses N = 4, RESET_CYCLES = 400 (8 us) and
+STARTUP_CYCLES = 150000 (3 ms). Each request passes a two-flop synchroniser, the lowest pending
+address wins, and a pixel with both requests is reported ON first. An event stays presented until
+ev_valid and ev_ready meet at a clock edge. In simulation the module runs inside ngspice through
+d_cosim and Verilator; on the chip it is standard cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 16 24
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - Failures of the scene bench among pixel models (N = 4 and 64) and the reset test
+     - 0
+     - 0
+     - J
+   * - Checks made
+     - 327,464
+     -
+     - J
+   * - Unknown output bits after rst_n, inputs unknown before it
+     - 0
+     - 0
+     - J
+   * - Setup slack, worst of slow and fast, 5 % derate, 50 MHz
+     - 4.28 ns
+     - at least 0
+     - K
+   * - Hold slack, worst of slow and fast, 5 % derate
+     - 0.100 ns
+     - at least 0
+     - K
+   * - Routing DRC violations and unrouted nets
+     - 0
+     - 0
+     - K
+   * - Die area at N = 64 (routed, sky130_fd_sc_hd)
+     - 121,309 um2
+     -
+     - K
+
+The request inputs are asynchronous and are bounded to 5 ns from pin to the first synchroniser
+flop. The readout at N = 64 holds 1,053 registers, 576 of them in the pixels' reset counts.
+
+Curves
+------
+
+The plots are made by ``make plots`` (``tools/plots.py``) from the runs that each one names in its
+note. A model curve is the timed model's with parameters from block runs of the extracted pixel at
+its corner; a transistor point is from the extracted pixel.
+
+.. figure:: plots/threshold_light.png
+
+   ON and OFF thresholds against light with the bias cell adapted, at the comparator outputs (light
+   bench, extracted), with the model's sweep as lines.
+
+.. figure:: plots/latency_light.png
+
+   Latency of a 20 % step through the readout against light (model), with the step benches'
+   transistor points at 1 nA and 10 nA (extracted).
+
+.. figure:: plots/threshold_ramp_rate.png
+
+   First ON and OFF threshold at 1 nA against the ramp rate of log intensity (model), with
+   ``make ramp`` and the fast-ramp record of ``make threshold-fast`` (extracted).
+
+.. figure:: plots/scene_range.png
+
+   Threshold of a pixel away from the array mean against a pixel at the mean (``make
+   scene-range``, extracted).
+
+.. figure:: plots/settle_light.png
+
+   The bias cell's settling after light steps from 100 pA to 1 nA and back (settle bench,
+   extracted).
+
+.. figure:: plots/global_step.png
+
+   Events of the four pixels after the whole array steps by 20 % and back (model).
+
+.. figure:: pixel_layout.png
+
+   The drawn pixel, 43.05 um by 58.75 um (``make plot``).
+
+Known limits
+------------
+
+Adaptation events after a global change of light
+   The bias cell adapts to the array's mean log intensity, so a global change of light is
+   reported by every pixel and then adapted away. While the bias cell adapts, each pixel fires
+   about ln(1 + c)/theta events of the opposite sign, about three after a 20 % step. This is the
+   architecture's own behaviour. In the model (run H), after a global step of
+   +20 % at 1 nA every pixel fires one ON event 3.1 to 6.5 us later and then two OFF events, and
+   after a step of -20 % one OFF and three ON events, at tt, fast and slow_hot alike. The
+   adaptation time constant is 0.12 ms at tt, and the opposite events come within 1 ms.
+
+Smallest array per bias cell
+   20 pixels. With 16 pixels or fewer, one pixel that steps +100 % and -50 % alone moves the
+   mean enough that the adaptation fires the others (run D).
+
+Private lines of the drawn pixel
+   Only the bias lines and the supplies abut from pixel to pixel. Each pixel's rst, on and off
+   leave it at its top edge and are not carried past the pixels above, so a drawn column must
+   route twelve private tracks for four pixels at the column level, which is not drawn.
+
+Ramp rate at 70 C
+   A leak across C2 through the junctions of the floating node's diffusions pulls vdiff against
+   an ON ramp at 70 C, so a slow rise of light needs more contrast for an ON event, and a very slow
+   one gives none. The thresholds at 1 nA at the comparator outputs (run E, first ON and OFF of
+   each pixel after a release 100 us into its ramp, in %):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 28 28 28
+
+      * - Corner
+        - 0.05 % per us, ON / OFF
+        - 0.01 % per us, ON / OFF
+        - 0.002 % per us, ON / OFF
+      * - tt
+        - 5.42 / 5.52 to 5.56
+        - 5.19 to 5.20 / 5.12 to 5.13
+        - 5.19 to 5.28 / 4.96 to 4.97
+      * - slow_hot
+        - 4.89 to 4.95 / 5.03 to 5.07
+        - 5.52 to 5.53 / 4.93 to 4.94
+        - none within 12 % / 6.71 to 6.80
+      * - fast
+        - 4.68 to 4.73 / 5.29 to 5.32
+        - 5.47 to 5.56 / 5.24 to 5.25
+        - none within 12 % / 8.69 to 8.86
+
+   At 70 C an ON event therefore needs a rise of at least about 0.01 % per us of log intensity
+   (10 % per ms) to come within the specification's window, and the light rows hold there only
+   at the light bench's rate of 0.01 % per us: at half that rate slow_hot reads a 35.7 %
+   change over light and fast gives no ON event at 10 pA (run F). At tt the thresholds move by
+   4.5 % (ON) over the three rates.
+
+Threshold after a reversal of light
+   On a fast ramp the threshold reads higher after the light has turned, because the front end's
+   lag then adds at both ends: at the release the pixel still sees the earlier light, and at the
+   event it sees the light from before the turn. ``make threshold-fast`` ramps log intensity by
+   16 % each way at 0.1 % per us, holds for 10 us and reverses, through the readout (run I,
+   extracted pixel, first events of each sign after each release, in %):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 28 28 28
+
+      * - Corner
+        - Monotonic ramp, ON / OFF
+        - After the reversal, ON / OFF
+        - ``make ramp`` at 0.05 % per us, ON / OFF (run E)
+      * - tt
+        - 5.69 to 5.73 / 5.94 to 6.13
+        - 7.05 / 6.89
+        - 5.42 / 5.52 to 5.56
+      * - slow
+        - 6.20 to 6.23 / 6.22 to 6.41
+        - 7.44 / 7.10
+        -
+      * - slow_hot
+        - 5.15 to 5.22 / 5.46 to 5.69
+        - 6.61 / 6.43
+        - 4.89 to 4.95 / 5.03 to 5.07
+      * - fast
+        - 4.99 to 5.04 / 5.58 to 5.77
+        - 6.35 / 6.48
+        - 4.68 to 4.73 / 5.29 to 5.32
+
+   The first event after a reversal reads 1.2 to 1.4 % above the monotonic ones and reaches
+   7.44 % at slow, 0.56 % under the specification's 8 %. The threshold rows of run A take a slow
+   ramp of 0.04 % per us with no reversal, which the specification defines.
+
+Intra-scene range
+   A pixel at a tenth or three times the array mean keeps its thresholds within 14.2 % of a mean
+   pixel's at every corner (run A). Beyond that (run G, extracted pixel, 25 % ramps, at 100 pA,
+   1 nA and 10 nA of mean light, within 30 % and none missed):
+
+   - dimmest pixel that works: 1/50 of the mean at tt and slow, 1/20 at slow_hot (1/30 reads
+     40 % off at a 10 nA mean), and 1/10 at fast (1/20 reads 85 to 145 % off);
+   - brightest pixel that works: three times the mean at every corner, and six times at 100 pA
+     and 1 nA means (at most 15.4 % off). At a 10 nA mean a pixel at four times reads 113 to
+     176 % off, and at five or six times it misses events, because the clamp's booster tops out
+     near 67 nA.
+
+Noise at 10 pA
+   The noise between a reset and an event is estimated at 1.10 to 1.22 % rms contrast at 10 pA
+   (run A), above the project's own 1.0 % target, so a 5 % threshold is about 4 sigma clear
+   there rather than 5. At 1 nA and 10 nA the estimate is under 1.0 % at every corner. Three
+   attempts to lower it are recorded in the design failure notes ("Noise at 10 pA").
+
+Latency at 10 nA
+   The stretch target of 3 us at 10 nA is not met: 4.62 to 5.18 us (run A).
+
+Open items
+   Every row of ``signoff/pending`` at the time of run A, with its reason:
+
+   - ``shrelo:spec:noise_margin``: the noise estimate above, 1.12 % at tt and 1.22 % at slow at
+     10 pA against the project's 1.0 %, after three attempts.
+   - ``light-ramp-rate``: the ramp-rate dependence above, after three attempts to mend the leak.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 20 20
+
+   * - Run
+     - Command
+     - Commit
+     - Netlist
+   * - A
+     - ``.ci/run`` on a clean clone, with the shared limits beside it and an empty HOME
+     - 0a04a05
+     - extracted pixel
+   * - B
+     - ``signoff sim signoff/shrelo.toml mismatch --corner slow,fast --samples 30``, the run of
+       ``make yield``, then ``tools/yield_record.py``
+     - a845feb
+     - extracted pixel
+   * - C
+     - ``signoff sim signoff/shrelo.toml model --corner tt`` (``make model``)
+     - a845feb
+     - extracted pixel, parameters of the model
+   * - D
+     - ``make array-size``
+     - 832129e
+     - extracted pixel
+   * - E
+     - ``signoff sim signoff/ramp/ramp.toml ramp --corner fast,slow_hot,tt`` (``make ramp`` with
+       tt added); at fast and slow_hot the extractor stops at 0.002 % per us, and the two faster
+       rates were read with ``tools/ramp.py`` alone
+     - 642fd54
+     - extracted pixel
+   * - F
+     - a scratch copy of the light bench with every time doubled, at the four corners
+     - 0a04a05
+     - extracted pixel
+   * - G
+     - the two sweeps of ``make scene-range``
+     - 642fd54
+     - extracted pixel
+   * - H
+     - ``make model-curves``
+     - e436032 (circuit of a845feb)
+     - model, parameters from the extracted pixel
+   * - I
+     - ``make threshold-fast``
+     - a845feb
+     - extracted pixel
+   * - J
+     - ``signoff sim signoff/shrelo.toml logic``
+     - 757a60e
+     - RTL in Icarus
+   * - K
+     - ``make pnr``
+     - 0aed9ac
+     - routed layout
+
+No circuit netlist, layout script or bench deck of the pixel column changed between commits
+0a04a05 and 757a60e, so runs A to I describe the same circuit.
