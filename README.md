@@ -40,6 +40,9 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, bias currents,
+start-up sequence, electrical table over the corners, yield record, curves and known limits.
+
 The figures below come from one whole run of `.ci/run` on a clean clone of commit 0a04a05 on
 2026-12-21, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
 inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
@@ -111,17 +114,17 @@ light.
 
 | figure | value | run |
 |---|---|---|
-| dimmest pixel that works | a tenth of the mean at every corner; a twentieth at tt, slow and slow_hot (at most 22.3 % off), and at fast only at a 100 pA mean | `make scene-range`, schematic pixel before it was drawn, 2026-12-20 |
-| brightest pixel that works | three times the mean at every corner; six times at 100 pA and 1 nA means (at most 13 % off); four times a 10 nA mean misses, because the clamp's booster tops out near 67 nA | `make scene-range`, schematic pixel before it was drawn, 2026-12-20 |
+| dimmest pixel that works | a fiftieth of the mean at tt and slow (at most 20.4 % off), a twentieth at slow_hot (a thirtieth reads 40.3 % off at a 10 nA mean), and a tenth at fast (a twentieth reads 85 to 145 % off) | `make scene-range`, extracted pixel, commit 642fd54 |
+| brightest pixel that works | three times the mean at every corner; six times at 100 pA and 1 nA means (at most 15.4 % off); at a 10 nA mean four times reads 113 to 176 % off and five or six times miss events, because the clamp's booster tops out near 67 nA | `make scene-range`, extracted pixel, commit 642fd54 |
 | smallest array per bias cell | 20 pixels: the crosstalk bench passes with 20, 24 and 32 pixels at every corner; 16 pixels give 12, 3, 9 and 9 events and 12 pixels 6, 6, 9 and 9 (tt, slow, slow_hot, fast) | `make array-size`, extracted pixel, circuit of commit 832129e |
 | start-up hold | 150000 cycles of 50 MHz (3 ms) after rst_n, against the settle row's worst power-up settling (results above) | settle bench |
 
-The scene-range run was not repeated on the drawn pixel with its W/L 8/1 mirror unit, so its two
-rows describe the schematic pixel only. The scene rows of the results above, at a tenth and three
-times the mean, are the drawn pixel's. A global change of light is adapted away after it has been
-reported, so every pixel then fires events of the opposite sign over the adaptation time (a time
-constant of 0.12 ms at tt and 1 nA, from the model bench's block run on the extracted pixel,
-`make model`). That is the architecture's own behaviour; no bench here counts those events yet.
+The scene rows of the results above, at a tenth and three times the mean, and the scene-range
+rows are the drawn pixel's. A global change of light is adapted away after it has been reported,
+so every pixel then fires events of the opposite sign over the adaptation time (a time constant of
+0.12 ms at tt and 1 nA). That is the architecture's own behaviour. In the model (`make
+model-curves`), a global step of +20 % at 1 nA gives every pixel one ON and then two OFF events,
+and a step of -20 % one OFF and three ON events, at tt, fast and slow_hot (`doc/model.md`).
 
 ## Layout
 
@@ -226,6 +229,7 @@ everything that failed is listed in `signoff/pending`, which `make check` prints
 | `make dark` | a pixel with its dark current alone beside pixels at 1 nA at fast and slow_hot: its pd and Mp1's source-gate voltage, outside CI |
 | `make pnr` | the readout at N = 64 through the stock OpenROAD flow into `build/pnr` (emptied first), then the worst setup and hold slack of the slow and fast corners, the routing violations and the die area, all from the routed layout |
 | `make model-curves` | the model bench at tt, fast and slow_hot, then the model's first ON and OFF thresholds at 1 nA on ramps of 0.002 to 0.1 % per us and every readout event after the whole array steps by +20 % and -20 % and back, into `build/model-curves/`, outside CI |
+| `make yield` | the mismatch bench at slow and fast with 30 seeds each, then the lowest and highest ON and OFF threshold and the number of seeds outside 3 to 8 % at each corner, outside CI |
 | `make plots` | the datasheet's plots in `doc/plots/` (`tools/plots.py`, with matplotlib in a venv under `build/`), after `make model-curves`; a whole sign-off run in `build/signoff/shrelo`, `make threshold-fast` and `make scene-range` must be there first, and `make ramp` is drawn when its folder exists |
 
 `make check` is the test command; `.ci/run` installs what it uses, runs it and prints its wall time.
@@ -264,7 +268,7 @@ commit 0aed9ac, which took 17.6 minutes on two cores with other simulations on t
 | `tb/` | the readout's Icarus testbenches (directed, among pixel models, from unknown inputs) and the logic bench's runner |
 | `tests/` | extractor and generator tests, `cases/` (generated traces and their generator), `cosim/` (d_cosim smoke test), `faults/` (planted faults) |
 | `signoff/` | the column's configuration (`shrelo.toml`), the drawn pixel's (`pixel.toml`), the copy of the locked limits, the pending list, and, outside CI, `crossed/` (crossed corners), `ramp/` (ramp rate) and `records/` (the fast-ramp threshold and the dark pixel) |
-| `doc/` | design review table, design failure notes, the model's notes and the layout plot |
+| `doc/` | the datasheet (`datasheet.rst`) and its plots (`plots/`), the design review table, design failure notes, the model's notes and the layout plot |
 
 ## References
 
