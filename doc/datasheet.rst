@@ -276,8 +276,8 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - 15.7
      - %
      - A
-   * - Lowest margin of any threshold to 3 % or 8 % over light
-     - as above
+   * - Threshold over light nearest to 3 % or 8 %
+     - every pixel at 10 pA, 100 pA, 1 nA and 10 nA, as above
      - 4.52
      - 4.57
      - 4.63
@@ -304,8 +304,8 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - 1.40
      - ms
      - A
-   * - Mp2 source-drain voltage
-     - 10 pA
+   * - Mp2 source-drain voltage over the stack
+     - 10 pA, 1 nA and 10 nA, bias cell adapted
      - 166
      - 579
      - 1105
@@ -319,21 +319,21 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - nA
      - A
    * - Phase margin, photoreceptor loop
-     - 10 pA to 10 nA
+     - 10 pA, 1 nA and 10 nA
      - 58.2
      - 62.4
      - 66.0
      - deg
      - A
    * - Phase margin, differencing loop
-     -
+     - reset switch open
      - 122.7
      - 122.7
      - 128.5
      - deg
      - A
    * - Phase margin, bias loop
-     -
+     - 100 pA and 1 nA
      - 87.2
      - 87.4
      - 88.0
@@ -353,7 +353,7 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - 1.22
      - %
      - A
-   * - Model threshold against the transistors'
+   * - Difference of the model's thresholds from the transistors'
      - 1 nA ramp, timed model with parameters from block runs at the same corner
      - 5.19
      - 6.70
@@ -543,11 +543,13 @@ Ramp rate at 70 C
         - 5.47 to 5.56 / 5.24 to 5.25
         - none within 12 % / 8.69 to 8.86
 
-   At 70 C an ON event therefore needs a rise of at least about 0.01 % per us of log intensity
-   (10 % per ms) to come within the specification's window, and the light rows hold there only
-   at the light bench's rate of 0.01 % per us: at half that rate slow_hot reads a 35.7 %
-   change over light and fast gives no ON event at 10 pA (run F). At tt the thresholds move by
-   4.5 % (ON) over the three rates.
+   At 70 C the ON threshold therefore rises as the rise of light slows. It is inside the
+   specification's window at 0.01 % per us of log intensity (10 % per ms) and faster, the model
+   puts it at 6.1 % (fast) and 5.8 % (slow_hot) at 0.005 % per us (run H), and no ON event comes
+   at 0.002 % per us. The light rows hold at 70 C only at the light bench's rate of 0.01 % per us:
+   at half that rate slow_hot reads a 35.7 % change over light and fast gives no ON event at 10 pA
+   (run F). At tt each pixel's threshold moves by at most 4.5 % of its value (ON) and 11.9 % (OFF)
+   over the three rates.
 
 Threshold after a reversal of light
    On a fast ramp the threshold reads higher after the light has turned, because the front end's
