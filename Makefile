@@ -165,7 +165,9 @@ model-curves: build
 # The datasheet's plots in doc/plots/ take the model curves and runs that must be there first:
 # a whole sign-off run of signoff/shrelo.toml in PLOT_RUN (make check), make threshold-fast and
 # make scene-range. make ramp is drawn when its folder exists. matplotlib goes into a venv of its own.
+# PLOT_NOTE heads each plot's note, for example "circuit of commit 0a04a05; ".
 PLOT_RUN ?= build/signoff/shrelo
+PLOT_NOTE ?=
 PLOT_VENV := build/plot-venv
 
 $(PLOT_VENV)/bin/python:
@@ -176,7 +178,7 @@ plots: model-curves $(PLOT_VENV)/bin/python
 	$(PLOT_VENV)/bin/python tools/plots.py --run $(PLOT_RUN) --model build/signoff/model-curves \
 	    --curves build/model-curves --fast build/signoff/threshold-fast --ramp build/signoff/ramp \
 	    --scene-dim build/signoff/scene-dim --scene-bright build/signoff/scene-bright \
-	    --model-corners $(CURVE_CORNERS) --out doc/plots
+	    --model-corners $(CURVE_CORNERS) --note "$(PLOT_NOTE)" --out doc/plots
 
 
 # READOUT LAYOUT
