@@ -224,7 +224,7 @@ Start-up and reset
 Electrical characteristics
 --------------------------
 
-Run A is the whole clean-clone ``.ci/run`` on commit 0a04a05 (2026-12-21, empty HOME, shared
+Run A is the whole clean-clone ``.ci/run`` on commit 4c6216b (2026-12-21, empty HOME, shared
 limits beside it). Every figure of run A is from the extracted pixel: four drawn and extracted
 pixels in the column, the bias cell, the rest of the array and the readout's kit cells from their
 SPICE netlists. Each corner's figure is the worst of its bench there, and a threshold is the value
@@ -362,8 +362,8 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - A
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
-silent in transient. It is above the project's own 1.0 % target at 10 pA (see Known limits), and
-under it at 1 nA and 10 nA at every corner.
+silent in transient. It is above the project's own 1.0 % target at 10 pA (see Known limits). At
+1 nA it reads 0.92 to 1.01 % and at 10 nA 0.51 to 0.55 %.
 
 Yield
 -----
@@ -426,31 +426,31 @@ d_cosim and Verilator; on the chip it is standard cells.
    * - Failures of the scene bench among pixel models (N = 4 and 64) and the reset test
      - 0
      - 0
-     - J
+     - A
    * - Checks made
      - 327,464
      -
-     - J
+     - A
    * - Unknown output bits after rst_n, inputs unknown before it
      - 0
      - 0
-     - J
+     - A
    * - Setup slack, worst of slow and fast, 5 % derate, 50 MHz
      - 4.28 ns
      - at least 0
-     - K
+     - A
    * - Hold slack, worst of slow and fast, 5 % derate
      - 0.100 ns
      - at least 0
-     - K
+     - A
    * - Routing DRC violations and unrouted nets
      - 0
      - 0
-     - K
+     - A
    * - Die area at N = 64 (routed, sky130_fd_sc_hd)
      - 121,309 um2
      -
-     - K
+     - A
 
 The request inputs are asynchronous and are bounded to 5 ns from pin to the first synchroniser
 flop. The readout at N = 64 holds 1,053 registers, 576 of them in the pixels' reset counts.
@@ -602,17 +602,18 @@ Intra-scene range
 Noise at 10 pA
    The noise between a reset and an event is estimated at 1.10 to 1.22 % rms contrast at 10 pA
    (run A), above the project's own 1.0 % target, so a 5 % threshold is about 4 sigma clear
-   there rather than 5. At 1 nA and 10 nA the estimate is under 1.0 % at every corner. Three
+   there rather than 5. At 1 nA the estimate is 1.006 % at tt and 0.92 to 1.00 % at the other
+   corners, and at 10 nA 0.51 to 0.55 %. Three
    attempts to lower it are recorded in the design failure notes ("Noise at 10 pA").
 
 Latency at 10 nA
    The stretch target of 3 us at 10 nA is not met: 4.62 to 5.18 us (run A).
 
 Open items
-   Every row of ``signoff/pending`` at the time of run A, with its reason:
+   Every row of ``signoff/pending`` after run A, with its reason:
 
    - ``shrelo:spec:noise_margin``: the noise estimate above, 1.12 % at tt and 1.22 % at slow at
-     10 pA against the project's 1.0 %, after three attempts.
+     10 pA and 1.006 % at tt at 1 nA, against the project's 1.0 %, after three attempts.
    - ``light-ramp-rate``: the ramp-rate dependence above, after three attempts to mend the leak.
 
 Runs
@@ -628,8 +629,8 @@ Runs
      - Netlist
    * - A
      - ``.ci/run`` on a clean clone, with the shared limits beside it and an empty HOME
-     - 0a04a05
-     - extracted pixel
+     - 4c6216b
+     - extracted pixel; RTL for the logic bench; routed layout for the pnr bench
    * - B
      - ``signoff sim signoff/shrelo.toml mismatch --corner slow,fast --samples 30``, the run of
        ``make yield``, then ``tools/yield_record.py``
@@ -665,14 +666,6 @@ Runs
      - ``make threshold-fast``
      - a845feb
      - extracted pixel
-   * - J
-     - ``signoff sim signoff/shrelo.toml logic``
-     - 757a60e
-     - RTL in Icarus
-   * - K
-     - ``make pnr``
-     - 0aed9ac
-     - routed layout
 
-No circuit netlist, layout script or bench deck of the pixel column changed between commits
-0a04a05 and 757a60e, so runs A to I describe the same circuit.
+No cell netlist or layout script of the column changed between commits 832129e and 4c6216b, so
+every run above describes the same circuit.

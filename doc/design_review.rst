@@ -103,8 +103,9 @@ shortest bench that shows it.
        and fire events in constant light. No bench runs ``.noise``.
      - serious
      - A noise bench estimates the live and reset-sampled noise at vdiff from ``.noise`` and refers
-       it to contrast. At 1 nA and 10 nA it stays under 1.0 %; at 10 pA it does not, because the
-       clamp input, Mp1's shot noise and the clamp load dominate there. Three attempts are recorded
+       it to contrast. At 10 nA it stays under 0.6 %, at 1 nA it reads 0.92 to 1.01 % (1.006 % at
+       tt), and at 10 pA 1.10 to 1.22 %, because the clamp input, Mp1's shot noise and the clamp
+       load dominate there. Three attempts are recorded
        in the design failure notes ("Noise at 10 pA"); one of them, a larger avg mirror in the bias
        cell, is kept. Still open, and listed.
      - The project's row ``noise_margin`` (noise bench, at most 1.0 %).

@@ -43,7 +43,7 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, bias currents,
 start-up sequence, electrical table over the corners, yield record, curves and known limits.
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 0a04a05 on
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 4c6216b on
 2026-12-21, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
 inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
 extracted probe variant in the loop and model benches, and the bias cell, the rest of the array
@@ -76,24 +76,27 @@ fast (ff, 1.98 V, 70 C). The rows from light_window down are the project's own.
 | pm_bias | loops.bias_pm_deg (deg) | at least 60 | 87.4 | 88.0 | 87.2 | 87.2 | met | 88.5 |
 | model_agreement | model.err_pct (%) | at most 15 | 6.70 | 6.56 | 5.19 | 7.99 | met | not built |
 | model_threshold | model.threshold_pct (%) | 3 to 8 | 6.43 | 6.92 | 4.55 | 4.37 | met | not built |
-| logic_bench, logic_reset | logic.failures, logic.unknowns | at most 0 |  |  |  |  | built after this run, see "Readout logic" |  |
-| pnr_setup, pnr_hold, pnr_violations | pnr.* |  |  |  |  |  | not built |  |
+| logic_bench, logic_reset | logic.failures, logic.unknowns (RTL, no corner) | at most 0 | 0, 0 |  |  |  | met | not built |
+| pnr_setup, pnr_hold, pnr_violations | pnr.setup_ns, pnr.hold_ns (worst of slow and fast), pnr.violations | at least 0, at least 0, at most 0 | 4.28, 0.100, 0 |  |  |  | met | not built |
 | light_window | light.window_pct (%) | 3 to 8 | 4.57 | 4.63 | 4.54 | 4.52 | met | not built |
 | crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
 | scene_threshold | scene.dev_pct (%) | at most 30 | 12.4 | 14.2 | 10.1 | 14.2 | met | 20.2 |
 | scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
 | powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.12 | 1.22 | 1.10 | 1.19 | missed at 10 pA, listed | 1.64 |
+| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.12 | 1.22 | 1.10 | 1.19 | missed at 10 pA and, at tt, at 1 nA (1.006 %), listed | 1.64 |
 
-That whole `.ci/run` took 5861 s (97.7 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
-everything that failed is on the pending list (the noise row and the parts not built yet). The
-step and threshold benches were the longest, 54 to 60 minutes a corner with eight simulations on
-the machine, and step10n followed them with 27 minutes a corner, so CI is close to its two-hour
-limit (failure note "The slow threshold bench outgrew CI's two hours"). Both planted faults were
-caught: stack_regular_nfet by the headroom row (5.0 mV at slow) and c1_six_units by the model_threshold row (10.5 to 12.6 % at the four corners). The
-drawn pixel's own configuration, `signoff/pixel.toml`, passed in the same run: zero DRC errors in
-Magic and KLayout, an LVS match, the planted layout fault caught by LVS, and the pixel's own supply
-current of 113.4 nA at tt.
+That whole `.ci/run` took 5108 s (85.1 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
+the noise row, which is on the pending list, was the only row that failed. Every figure of the
+analog rows is the same as in the previous whole run, on commit 0a04a05, because no netlist,
+layout or deck of the column changed between the two. The step and threshold benches were the
+longest, 47 to 52 minutes a corner with eight simulations on the machine, and step10n followed
+them with 21 to 22 minutes a corner; the pnr bench took 18 minutes beside them and the logic
+bench 2 minutes. The three planted faults of the column were caught: stack_regular_nfet by the
+headroom row (4.97 mV at slow), c1_six_units by the model_threshold row (10.5 to 12.6 % at the four
+corners) and arbiter_highest by the logic_bench row (548 failures). The drawn pixel's own
+configuration, `signoff/pixel.toml`, passed in the same run: zero DRC errors in Magic and KLayout,
+an LVS match, the planted layout fault caught by LVS, and the pixel's own supply current of
+113.4 nA at tt.
 
 At 70 C the light and light_window rows hold only at the light bench's own ramp rate: a run at
 half that rate gave 35.7 % at slow_hot and no ON event at 10 pA at fast, from the leak across C2
@@ -178,10 +181,11 @@ model bench's values at tt. The four-pixel run uses the readout's least reset of
 the 64-pixel run the column's 400. A request must fall within its reset plus one synchroniser
 stage to be masked, so the comparator delays stop just short of that (2.97 us and 7.97 us). Every
 event is checked against the crossings that the models report and against a cycle reference of
-the synchronisers, the mask and the fixed priority. Every pixel reset must last its set length
-and the start-up hold its full length with nothing presented. The reset test drives every input unknown, asserts rst_n,
-keeps the requests unknown through the start-up hold, then gives traffic, and counts the unknown
-output bits from rst_n on. It runs on the readout with its own parameters, on a 64-pixel readout
+the synchronisers, the mask and the fixed priority. Every pixel reset must last its set length,
+and the start-up hold its full length with nothing presented; this bench shortens the hold to
+2000 cycles, and the reset test and the directed testbench run the product's 150000. The reset
+test drives every input unknown, asserts rst_n, keeps the requests unknown through the start-up
+hold, then gives traffic, and counts the unknown output bits from rst_n on. It runs on the readout with its own parameters, on a 64-pixel readout
 and on the d_cosim wrapper. Note that Icarus reads an unknown condition as false, so an unknown
 request that escaped the mask would not show in this test.
 
@@ -189,17 +193,16 @@ request that escaped the mask would not show in this test.
 |---|---|---|---|---|
 | logic.failures | 0 | 0 | 0 | 0 |
 | logic.unknowns |  |  | 0 | 0 |
-| logic.checks | 117011 | 44484 | 163442 | 324937 |
-| events | 235 | 527 |  |  |
-| grants among simultaneous requests | 26 | 273 |  |  |
-| cycles with an event held | 34748 | 12605 |  |  |
+| logic.checks | 117011 | 47011 | 163442 | 327464 |
+| events | 235 | 418 |  |  |
+| grants among simultaneous requests | 26 | 262 |  |  |
+| cycles with an event held | 34748 | 12758 |  |  |
 | global steps | 10 | 3 |  |  |
 
-The figures come from `signoff sim signoff/shrelo.toml logic` on commit 4840f2b, which took 95 s
-on one core. The planted fault arbiter_highest (`tests/faults/arbiter_highest.patch`), an arbiter
-that grants the highest pending address, raises logic.failures to 534 (45 at N = 4, 489 at N =
-64). We ran it in a scratch copy of the same commit with the patch applied (`python3
-tb/logic_bench.py`), because signoff plants every fault of the configuration in one run.
+The figures come from the logic bench of the whole `.ci/run` on commit 4c6216b (results above),
+which took 2 minutes on one core. The planted fault arbiter_highest
+(`tests/faults/arbiter_highest.patch`), an arbiter that grants the highest pending address, raised
+logic.failures to 548 in the same run's fault check.
 
 ## Using it
 
@@ -244,7 +247,8 @@ parasitics extracted by OpenRCX and the SDC's 5 % derate. The pnr bench of `sign
 runs the same script. The readout takes the column's parameters: 64 pixels, a 400-cycle pixel
 reset and the 3 ms start-up hold. The figures below come from the routed layout of `make pnr` on
 commit 0aed9ac, which took 17.6 minutes on two cores with other simulations on the machine
-(failure note "The readout's flow takes 21 minutes").
+(failure note "The readout's flow takes 21 minutes"); the pnr bench of the whole `.ci/run` on
+4c6216b gave the same figures in 18 minutes.
 
 | figure | value |
 |---|---|
