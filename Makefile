@@ -165,7 +165,7 @@ model-curves: build
 # The datasheet's plots in doc/plots/ take the model curves and runs that must be there first:
 # a whole sign-off run of signoff/shrelo.toml in PLOT_RUN (make check), make threshold-fast and
 # make scene-range. make ramp is drawn when its folder exists. matplotlib goes into a venv of its own.
-# PLOT_NOTE heads each plot's note, for example "circuit of commit 0a04a05; ".
+# PLOT_NOTE heads each plot's note, for example "circuit of commit 0a04a05".
 PLOT_RUN ?= build/signoff/shrelo
 PLOT_NOTE ?=
 PLOT_VENV := build/plot-venv

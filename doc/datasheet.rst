@@ -458,8 +458,8 @@ flop. The readout at N = 64 holds 1,053 registers, 576 of them in the pixels' re
 Curves
 ------
 
-The plots are made by ``make plots`` (``tools/plots.py``) from the runs that each one names in its
-note. A model curve is the timed model's with parameters from block runs of the extracted pixel at
+The plots are made by ``make plots`` (``tools/plots.py``) from run A, the records E, G and I and
+the model curves of run H, each named in its plot's note. A model curve is the timed model's with parameters from block runs of the extracted pixel at
 its corner; a transistor point is from the extracted pixel.
 
 .. figure:: plots/threshold_light.png
@@ -659,8 +659,8 @@ Runs
      - 642fd54
      - extracted pixel
    * - H
-     - ``make model-curves``
-     - e436032 (circuit of a845feb)
+     - ``make model-curves``, the first step of ``make plots``
+     - aec8086
      - model, parameters from the extracted pixel
    * - I
      - ``make threshold-fast``
