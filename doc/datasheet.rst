@@ -218,8 +218,8 @@ Start-up and reset
   differencing amplifier settle. Each pixel has its own counter, so other pixels are granted
   meanwhile. A pixel is masked for two cycles after its reset falls, so a request that was still
   in the synchroniser is never granted.
-- A pixel's request must fall within its reset plus those two cycles. The comparators do this in
-  about 0.6 us (ON) and 1.5 us (OFF) at tt (run C).
+- A pixel's request must fall within its reset plus those two cycles. The comparators' delays
+  are about 0.6 us (ON) and 1.5 us (OFF) at tt (run C), well inside the 8 us reset.
 
 Electrical characteristics
 --------------------------
@@ -298,7 +298,7 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - us
      - A
    * - Bias settling
-     - supply ramp from zero, and light steps 100 pA to 1 nA and back
+     - supply ramp from zero, vga from either rail, and light steps from 1 nA to 100 pA and back
      - 0.97
      - 1.16
      - 1.40
@@ -484,8 +484,8 @@ its corner; a transistor point is from the extracted pixel.
 
 .. figure:: plots/settle_light.png
 
-   The bias cell's settling after light steps from 100 pA to 1 nA and back (settle bench,
-   extracted).
+   The bias cell's settling after the whole array's light steps from 1 nA to 100 pA and back
+   (settle bench, extracted).
 
 .. figure:: plots/global_step.png
 
