@@ -632,9 +632,8 @@ Runs
      - 4c6216b
      - extracted pixel; RTL for the logic bench; routed layout for the pnr bench
    * - B
-     - ``signoff sim signoff/shrelo.toml mismatch --corner slow,fast --samples 30``, the run of
-       ``make yield``, then ``tools/yield_record.py``
-     - a845feb
+     - ``make yield`` (the same table from its command on a845feb)
+     - e69bda2
      - extracted pixel
    * - C
      - ``signoff sim signoff/shrelo.toml model --corner tt`` (``make model``)
