@@ -58,6 +58,26 @@ def unparsed(path, number, line):
     return InputError(f"{path}: line {number} is not understood: {line.strip()!r}")
 
 
+def post_log(path, row_pattern, header=None):
+    """Table rows (as matches) and (name, value) figures of an extractor's post.log, in order.
+
+    Blank lines and a header line that begins with the words of header are skipped; any other
+    line that is neither a row nor a figure stops the plot."""
+    rows, figures = [], []
+    for number, line in enumerate(read_lines(path), start=1):
+        text = line.strip()
+        if not text or (header and text.split()[:len(header)] == header):
+            continue
+        row, figure = row_pattern.match(text), FIGURE.match(text)
+        if row:
+            rows.append(row)
+        elif figure:
+            figures.append((figure.group(1), float(figure.group(2))))
+        else:
+            raise unparsed(path, number, line)
+    return rows, figures
+
+
 # RUN FOLDERS
 
 RUN_HEADER = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?\d+) C")
@@ -102,18 +122,10 @@ FIGURE = re.compile(r"^(\w+) = (-?[\d.]+)$")
 
 def light_thresholds(path):
     """ON and OFF of every pixel at every level of a light bench's post.log, by (level, pixel)."""
-    values, figures = {}, {}
-    for number, line in enumerate(read_lines(path), start=1):
-        if not line.strip() or line.split()[:2] == ["level", "pixel"]:
-            continue
-        row, figure = LIGHT_ROW.match(line.strip()), FIGURE.match(line.strip())
-        if row:
-            values[row.group(1), int(row.group(2))] = (float(row.group(3)), float(row.group(4)))
-        elif figure:
-            figures[figure.group(1)] = float(figure.group(2))
-        else:
-            raise unparsed(path, number, line)
-    if "dev_pct" not in figures:
+    rows, figures = post_log(path, LIGHT_ROW, ["level", "pixel"])
+    values = {(row.group(1), int(row.group(2))): (float(row.group(3)), float(row.group(4)))
+              for row in rows}
+    if "dev_pct" not in dict(figures):
         raise InputError(f"{path}: no dev_pct, the extractor did not finish")
     missing = [level for level in LEVELS if not any(key[0] == level for key in values)]
     if missing:
@@ -220,19 +232,12 @@ EVENT_ROW = re.compile(r"^([\d.]+) us\s+(ON|OFF)\s+pixel (\d+)\s+(?:(-?[\d.]+) %
 
 def event_list(path):
     """Events of a threshold post.log as (time s, pixel, sign, contrast % or None)."""
-    events, figures = [], {}
-    for number, line in enumerate(read_lines(path), start=1):
-        if not line.strip():
-            continue
-        row, figure = EVENT_ROW.match(line.strip()), FIGURE.match(line.strip())
-        if row:
-            contrast = float(row.group(4)) if row.group(4) is not None else None
-            events.append((float(row.group(1)) * 1e-6, int(row.group(3)), row.group(2), contrast))
-        elif figure:
-            figures[figure.group(1)] = float(figure.group(2))
-        else:
-            raise unparsed(path, number, line)
-    if not {"on_pct", "off_pct"} <= set(figures):
+    rows, figures = post_log(path, EVENT_ROW)
+    events = []
+    for row in rows:
+        contrast = float(row.group(4)) if row.group(4) is not None else None
+        events.append((float(row.group(1)) * 1e-6, int(row.group(3)), row.group(2), contrast))
+    if not {"on_pct", "off_pct"} <= set(dict(figures)):
         raise InputError(f"{path}: no on_pct and off_pct, the extractor did not finish")
     return events
 
@@ -301,19 +306,10 @@ SCENE_ROW = re.compile(r"^(\w+)\s+(\d+)\s+(ON|OFF)\s+(missed|-?\d+\.\d+)(?:\s+(r
 
 def scene_thresholds(path):
     """Thresholds of a scene post.log by (mean, pixel, sign), None where missed."""
-    values, figures = {}, {}
-    for number, line in enumerate(read_lines(path), start=1):
-        if not line.strip() or line.split()[:2] == ["mean", "pixel"]:
-            continue
-        row, figure = SCENE_ROW.match(line.strip()), FIGURE.match(line.strip())
-        if row:
-            value = None if row.group(4) == "missed" else float(row.group(4))
-            values[row.group(1), int(row.group(2)), row.group(3)] = value
-        elif figure:
-            figures[figure.group(1)] = float(figure.group(2))
-        else:
-            raise unparsed(path, number, line)
-    if not {"missed", "dev_pct"} <= set(figures):
+    rows, figures = post_log(path, SCENE_ROW, ["mean", "pixel"])
+    values = {(row.group(1), int(row.group(2)), row.group(3)):
+              None if row.group(4) == "missed" else float(row.group(4)) for row in rows}
+    if not {"missed", "dev_pct"} <= set(dict(figures)):
         raise InputError(f"{path}: no missed and dev_pct, the extractor did not finish")
     return values
 
@@ -348,22 +344,13 @@ SETTLE_ROW = re.compile(r"^(\S+)\s+([\d.]+) ms to ([\d.]+) ms\s+final (-?[\d.]+)
 
 def settle_segments(path, trace_name):
     """(start s, end s, final V, settling s) of each segment of one trace in a settle post.log."""
-    segments, figures = [], []
-    for number, line in enumerate(read_lines(path), start=1):
-        if not line.strip():
-            continue
-        row, figure = SETTLE_ROW.match(line.strip()), FIGURE.match(line.strip())
-        if row:
-            if Path(row.group(1)).name == trace_name:
-                start, end = float(row.group(2)) * 1e-3, float(row.group(3)) * 1e-3
-                segments.append((start, end, float(row.group(4)), float(row.group(5)) * 1e-3))
-        elif figure:
-            figures.append(figure.group(1))
-        else:
-            raise unparsed(path, number, line)
+    rows, figures = post_log(path, SETTLE_ROW)
+    segments = [(float(row.group(2)) * 1e-3, float(row.group(3)) * 1e-3, float(row.group(4)),
+                 float(row.group(5)) * 1e-3)
+                for row in rows if Path(row.group(1)).name == trace_name]
     if not segments:
         raise InputError(f"{path}: no segment of {trace_name}")
-    if figures.count("ms") < 2:
+    if [name for name, _ in figures].count("ms") < 2:
         raise InputError(f"{path}: fewer than two ms figures, an extractor did not finish")
     return segments
 
