@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(on0) v(on1) v(on2) v(on3) v(off0) v(off1) v(off2) v(off3) v(vga)
-foreach level 0.1 1 10
+foreach level 0.01 0.1 1 10
   alterparam level = $level
   reset
   tran 1u 4.2m uic

@@ -1,4 +1,4 @@
-Shrelo bias cell settling: power-up, vga from either rail, light steps 1 nA to 100 pA and back
+Shrelo bias cell settling: power-up at 1 nA and 10 pA, vga from either rail, light steps 1 nA to 100 pA and back
 .include benches/array_rest.spice
 .include cells/column_pixels.spice
 .param ramp=1 light=1 steps=0 vgastart=0 porstart=0
@@ -67,5 +67,16 @@ reset
 tran 1u 6.1m
 let vga = v(vga)
 wrdata settle_light.dat vga
+
+* power-up again at 10 pA, the bottom of the array's mean light
+alterparam ramp=1
+alterparam steps=0
+alterparam light=0.01
+alterparam vgastart=0
+alterparam porstart=0
+reset
+tran 1u 3m uic
+let vga = v(vga)
+wrdata settle_ramp_10p.dat vga
 .endc
 .end
