@@ -47,19 +47,25 @@ xroff iboff vboff sky130_fd_pr__res_generic_po w=0.33 l=1.65
 xmb1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AVERAGE PHOTOCURRENT
-* The avg line carries a quarter copy from each of the npix pixels of the array, so npix diode
-* units against four mirror units give the replica the array mean.
-* W/L 2/8 units, long for matching at 10 pA. Four mirror units rather than one: the mirror's
-* flicker noise reaches every pixel through vga, and with one unit it was a quarter of the noise
-* at vdiff at 10 pA.
-xmavg avg avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m={npix} ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The avg line carries a quarter copy from each of the npix pixels of the array, npix/4 times the
+* mean photocurrent, and a 1:1 mirror hands the whole of it to a replica of npix/4 pixels. The
+* line's time constant is its capacitance times n U_T over its current, and at 10 pA of mean light
+* only a small diode keeps it near 0.3 ms (tt), set by the 1.4 pF of wiring and Mp3 drains.
+* W/L 2/8 units, long for matching at 10 pA. Four mirror units: the mirror's flicker noise reaches
+* every pixel through vga, and with one unit it was a quarter of the noise at vdiff at 10 pA.
+xmavg avg avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrep pdr avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLICA PHOTORECEPTOR
-* the pixel's own devices, so vphr is a pixel's V_ph at the mean light
-xmp1r pdr vg vphr vphr sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=1.36 as=1.36 pd=8.34 ps=8.34
-xmncr vphr pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmplr vphr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* npix/4 pixels' photoreceptors in parallel: Mp1 at a pixel's current density, so vphr is a
+* pixel's V_ph at the mean light
+xmp1r pdr vg vphr vphr sky130_fd_pr__pfet_01v8 w=8 l=1 m={npix} ad=1.36 as=1.36 pd=8.34 ps=8.34
+* one clamp input per pixel of the replica
+xmncr vphr pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={npix/4} ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two clamp-load units in series per pixel of the replica, 20 nA each: 320 nA for 64 pixels, above
+* the 176 nA that Mp1 and the Mp2 copies draw at 10 nA of mean light
+xmplr vphr vbpr nplr vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m={npix/4} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmplr2 nplr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m={npix/4} ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START-UP
 * With vga low every Mp2 starves its clamp, no copy reaches avg, and the replica can rest with vphr low.
@@ -94,22 +100,23 @@ xmda nerr ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.5
 * shortfall mirror, off while the copy holds nerr at vphr
 xmdp nerr nerr vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdq nassist nerr vphr vphr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W/L 0.42/4 diode against four 0.42/1 units: gain near 16
+* W/L 0.42/4 diode against sixteen 0.42/1 units: gain near 64 (tt), and still enough at ss with
+* 1.98 V, where vga has the farthest to fall from the preset
 xmdn nassist nassist vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpd vgadrive nassist npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 32 ib1 units: 80 nA at most, for the 17 pF of the averaging capacitor and the array's Mp2 gates
-xmpdl npd ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd vgadrive nassist npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 64 ib1 units: 160 nA at most, for the 17 pF of the averaging capacitor and the array's Mp2 gates
+xmpdl npd ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-ON PRESET
 * With vga low every Mp2 takes its clamp's whole current, and the column can rest there with no
-* photocurrent copy on avg. After power-up, four clamp-load units in series charge 2 pF, and until
-* por passes the pull-up's threshold (about 0.15 ms) vga is held at vdd, every Mp2 is off and the
-* photoreceptors settle. The pull-down assist then brings vga to its working point.
+* photocurrent copy on avg. Once the supply is up, four clamp-load units in series charge 0.5 pF,
+* and until por passes the pull-up's threshold (about 0.25 ms) vga is held at vdd, every Mp2 is
+* off and the photoreceptors settle. The pull-down assist then brings vga to its working point.
 xmpor1 por vbpr npor1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpor2 npor1 vbpr npor2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpor3 npor2 vbpr npor3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpor4 npor3 vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpor por vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcpor por vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * one ib1 unit, 2.5 nA: gives por a defined operating point at vdd
 xmporsink por ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W/L 2/1: tens of microamperes while por is low, so vga reaches vdd within a microsecond. A
@@ -118,20 +125,46 @@ xmporsink por ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * into vga and carried it back across. Picoamperes of leakage once por is at vdd.
 xmpup vgadrive por vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* AVG PRECHARGE
+* At 10 pA the line's copies alone would take milliseconds to charge it from zero. While por is low
+* one clamp-load unit lifts it well above its working point, and at release it falls back through
+* the diode's exponential current, so the line arrives from above and never starves the replica.
+* W/L 2/1 switch, off once por is high
+xmpre1 avg por npre vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpre2 npre vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * VBPR START-UP
 * The supply ramp couples vbpr up to vdd through the gates of every clamp load and booster source,
-* about 10 pF over the array, and the 10 nA master alone takes some 0.9 ms to pull it down. Until
-* then por cannot charge. While por is low a limited sink adds to the master's current, so vbpr
-* falls quickly to a point where the loads carry a few times their current and por charges as
-* fast. The sink lets go at half por, and the master brings vbpr back to its working point.
-* long inverter: little crossbar current while por passes its threshold
-xmvip porb por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmvin porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 10 pF over the array, and the 10 nA master alone takes some 0.9 ms to pull it down. A
+* limited sink helps while a copy of the clamp load carries under half its working current, so vbpr
+* stops about 30 mV above its working point and the loads never carry more than their current.
+* A load that overshoots pushes every photodiode node up, and at 10 pA pd needs a millisecond to come back.
+* four clamp-load units in series against two ib1 units: 10 nA at the working point against 5 nA
+xmvc1 vsen vbpr nvc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvc2 nvc1 vbpr nvc2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvc3 nvc2 vbpr nvc3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvc4 nvc3 vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvk vsen ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long inverter: little crossbar current while vsen passes its threshold
+xmvip vbhigh vsen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmvin vbhigh vsen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * W/L 0.42/4 switch: leaks picoamperes from vbpr once off
-xmvs vbpr porb nvs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 32 ib1 units, 80 nA: vbpr comes down in about 0.1 ms, and the loads carry at most about nine
-* times their current meanwhile
+xmvs vbpr vbhigh nvs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 32 ib1 units, 80 nA: vbpr comes down in about 0.1 ms
 xmvl nvs ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SUPPLY RAMP HOLD
+* The preset is a timer, and on a slow supply ramp por would follow vdd and let vga go before the
+* photoreceptors are up. While vdd rises faster than about 0.6 V/ms, 2 pF from vdd into a diode
+* and an eightfold mirror hold por at zero, so the timer starts when the ramp ends. Once por is
+* high it shorts the diode, so a later supply step cannot run the preset again.
+xcsr vdd nsr sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* ib1's unit, so the mirror ratio holds by count
+xmsrd nsr nsr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eight diode units against the 10 nA charger
+xmsrm por nsr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L 1/1: holds the diode off once por is high
+xmsrs nsr por vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RE-ARM
 * A vga far below its working point (vga at the bottom rail) starves every pixel, and the replica
