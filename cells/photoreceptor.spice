@@ -19,9 +19,8 @@ xmpl vph vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * A copy of the input sinks I_s from boost. Once the demand on vph leaves the input less than I_s,
 * the shortfall flows in the diode and returns to vph twelve times larger. A pixel near the mean
 * leaves the input more than I_s, so the booster sleeps and the loop is the single stage alone.
-* two W/L 2/12 in series: I_s near 5.5 nA, which holds the loop's margin above 45 degrees at
-* three times a 10 nA mean. Two long devices in place of series units keep the clocked benches
-* within their time-out.
+* two W/L 2/12 in series: I_s near 5.5 nA. Two long devices in place of series units keep the
+* clocked benches within their time-out.
 xmbs boost vbpr nbs vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbt nbs vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the input's own unit

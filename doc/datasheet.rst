@@ -319,7 +319,7 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - nA
      - A
    * - Phase margin, photoreceptor loop
-     - 10 pA, 1 nA and 10 nA
+     - pixel at the array mean, 10 pA, 1 nA and 10 nA
      - 58.2
      - 62.4
      - 66.0
@@ -475,7 +475,9 @@ its corner; a transistor point is from the extracted pixel.
 .. figure:: plots/threshold_ramp_rate.png
 
    First ON and OFF threshold at 1 nA against the ramp rate of log intensity (model), with
-   ``make ramp`` and the fast-ramp record of ``make threshold-fast`` (extracted).
+   ``make ramp`` and the fast-ramp record of ``make threshold-fast`` (extracted). Below 0.01 % per
+   us at 70 C the model's curve does not follow the pixel, whose ON threshold at fast already
+   fails the 8 % limit at 0.005 % per us.
 
 .. figure:: plots/scene_range.png
 
@@ -544,9 +546,10 @@ Ramp rate at 70 C
         - none within 12 % / 8.69 to 8.86
 
    At 70 C the ON threshold therefore rises as the rise of light slows. It is inside the
-   specification's window at 0.01 % per us of log intensity (10 % per ms) and faster, the model
-   puts it at 6.1 % (fast) and 5.8 % (slow_hot) at 0.005 % per us (run H), and no ON event comes
-   at 0.002 % per us. The light rows hold at 70 C only at the light bench's rate of 0.01 % per us:
+   specification's window at 0.01 % per us of log intensity (10 % per ms) and faster. At
+   0.005 % per us the extracted pixel's ON threshold at fast already fails the 8 % limit, and no
+   ON event comes at 0.002 % per us. The model's ramp-rate curve does not follow the pixel below
+   0.01 % per us at 70 C, as the model notes say. The light rows hold at 70 C only at the light bench's rate of 0.01 % per us:
    at half that rate slow_hot reads a 35.7 % change over light and fast gives no ON event at 10 pA
    (run F). At tt each pixel's threshold moves by at most 4.5 % of its value (ON) and 11.9 % (OFF)
    over the three rates.
