@@ -24,7 +24,7 @@ xpd3 pd3 l 0 photodiode
 xrd vdd 0 0 vdd vdd rb sky130_fd_sc_hd__inv_2
 
 * START
-* The power-up run starts with every node at zero (uic). The other runs start from the operating
+* The power-up runs start with every node at zero (uic). The other runs start from the operating
 * point found with vga and por held at these values, which are released when the transient begins.
 .ic v(vga)={vgastart} v(xbias.por)={porstart}
 

@@ -211,9 +211,14 @@ Start-up and reset
   without a clock.
 - rst_n is released on the clock through a two-flop synchroniser. The readout then holds every
   pixel in reset for 150000 cycles (3 ms at 50 MHz), and presents nothing meanwhile.
-- The bias cell settles from a supply ramp from zero within 1.40 ms at the worst corner (run A),
-  so the hold leaves more than 1.5 ms of margin. No pixel fires within 1 ms after the hold ends,
-  at 100 pA, 1 nA and 10 nA of constant light, at every corner (run A, powerup row).
+- The bias cell settles from a supply ramp from zero within 1.64 ms at the worst corner, over
+  mean light from 10 pA to 10 nA (run A, 10 pA at slow_hot), so the hold leaves more than 1.3 ms
+  of margin. Settling takes longest at 10 pA, because a photodiode node pushed up during start-up
+  comes back only on its photocurrent. Supply ramps of 10 us and 1 ms settle within 1.61 ms of
+  the ramp's end at 10 pA and 0.93 ms at 1 nA (run J). While vdd rises faster than about
+  0.6 V/ms the preset's timer waits, so it starts when the ramp ends. No pixel fires within 1 ms
+  after the hold ends, at 10 pA, 100 pA, 1 nA and 10 nA of constant light, at every corner
+  (run A, powerup row), nor after a 1 ms ramp (run J).
 - After each granted event the pixel's pix_rst is high for 400 cycles (8 us), which lets the
   differencing amplifier settle. Each pixel has its own counter, so other pixels are granted
   meanwhile. A pixel is masked for two cycles after its reset falls, so a request that was still
@@ -224,7 +229,7 @@ Start-up and reset
 Electrical characteristics
 --------------------------
 
-Run A is the whole clean-clone ``.ci/run`` on commit 4c6216b (2026-12-21, empty HOME, shared
+Run A is the whole clean-clone ``.ci/run`` on commit b3e1786 (2026-12-22, empty HOME, shared
 limits beside it). Every figure of run A is from the extracted pixel: four drawn and extracted
 pixels in the column, the bias cell, the rest of the array and the readout's kit cells from their
 SPICE netlists. Each corner's figure is the worst of its bench there, and a threshold is the value
@@ -243,44 +248,44 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - Run
    * - ON threshold
      - ramp of log intensity at 0.04 % per us, 1 nA, first event after a release
-     - 4.87
+     - 4.88
      - 5.43
-     - 5.97
+     - 5.98
      - %
      - A
    * - OFF threshold
      - as above
      - 4.98
      - 5.44
-     - 5.71
+     - 5.72
      - %
      - A
    * - Threshold sigma, ON
      - 30 fixed seeds, tt
      -
-     - 0.80
+     - 0.64
      -
      - %
      - A
    * - Threshold sigma, OFF
      - 30 fixed seeds, tt
      -
-     - 0.36
+     - 0.37
      -
      - %
      - A
    * - Threshold change over light
      - 10 pA, 100 pA, 10 nA against 1 nA, bias cell adapted, 0.01 % per us
-     - 10.1
-     - 11.8
-     - 15.7
+     - 11.7
+     - 13.2
+     - 15.8
      - %
      - A
    * - Threshold over light nearest to 3 % or 8 %
      - every pixel at 10 pA, 100 pA, 1 nA and 10 nA, as above
-     - 4.52
-     - 4.57
-     - 4.63
+     - 4.53
+     - 4.58
+     - 6.51
      - %
      - A
    * - Latency, 20 % step at 1 nA, through the readout
@@ -294,76 +299,77 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - as above
      - 4.62
      - 4.72
-     - 5.18
+     - 5.16
      - us
      - A
    * - Bias settling
-     - supply ramp from zero, vga from either rail, and light steps from 1 nA to 100 pA and back
-     - 0.97
-     - 1.16
-     - 1.40
+     - supply ramp from zero at 10 pA and at 1 nA, vga from either rail, and light steps from 1 nA
+       to 100 pA and back
+     - 1.42
+     - 1.47
+     - 1.64
      - ms
      - A
    * - Mp2 source-drain voltage over the stack
      - 10 pA, 1 nA and 10 nA, bias cell adapted
-     - 166
-     - 579
-     - 1105
+     - 165
+     - 577
+     - 1083
      - mV
      - A
    * - Pixel supply current, biases included
      - tt, 1 nA, no events
      -
-     - 116.6
+     - 120.7
      -
      - nA
      - A
    * - Phase margin, photoreceptor loop
      - pixel at the array mean, 10 pA, 1 nA and 10 nA
-     - 58.2
-     - 62.4
-     - 66.0
+     - 58.7
+     - 62.9
+     - 66.5
      - deg
      - A
    * - Phase margin, differencing loop
      - reset switch open
-     - 122.7
-     - 122.7
-     - 128.5
+     - 122.6
+     - 122.6
+     - 128.3
      - deg
      - A
    * - Phase margin, bias loop
      - 100 pA and 1 nA
-     - 87.2
-     - 87.4
+     - 87.5
      - 88.0
+     - 88.6
      - deg
      - A
    * - Threshold change of a pixel at 1/10 or 3 times the mean
      - 100 pA, 1 nA and 10 nA means, 25 % ramps
-     - 10.1
-     - 12.4
-     - 14.2
+     - 10.2
+     - 12.7
+     - 14.5
      - %
      - A
    * - Noise between a reset and an event, rms contrast
      - 10 pA, estimate from .noise at vdiff, 100 Hz to 10 MHz
-     - 1.10
-     - 1.12
-     - 1.22
+     - 1.09
+     - 1.11
+     - 1.21
      - %
      - A
    * - Difference of the model's thresholds from the transistors'
      - 1 nA ramp, timed model with parameters from block runs at the same corner
-     - 5.19
-     - 6.70
-     - 7.99
+     - 5.17
+     - 6.67
+     - 7.98
      - %
      - A
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient. It is above the project's own 1.0 % target at 10 pA (see Known limits). At
-1 nA it reads 0.92 to 1.01 % and at 10 nA 0.51 to 0.55 %.
+1 nA it reads 0.90 to 0.98 % and at 10 nA 0.51 to 0.54 %.
 
 Yield
 -----
@@ -458,8 +464,8 @@ flop. The readout at N = 64 holds 1,053 registers, 576 of them in the pixels' re
 Curves
 ------
 
-The plots are made by ``make plots`` (``tools/plots.py``) from run A, the records E, G and I and
-the model curves of run H, each named in its plot's note. A model curve is the timed model's with parameters from block runs of the extracted pixel at
+The plots are made by ``make plots`` (``tools/plots.py``) from run K, the records E, G and I and
+the model curves of run H, each named in its plot's note, all with the bias cell of 4c6216b. A model curve is the timed model's with parameters from block runs of the extracted pixel at
 its corner; a transistor point is from the extracted pixel.
 
 .. figure:: plots/threshold_light.png
@@ -591,7 +597,7 @@ Threshold after a reversal of light
    ramp of 0.04 % per us with no reversal, which the specification defines.
 
 Intra-scene range
-   A pixel at a tenth or three times the array mean keeps its thresholds within 14.2 % of a mean
+   A pixel at a tenth or three times the array mean keeps its thresholds within 14.5 % of a mean
    pixel's at every corner (run A). Beyond that (run G, extracted pixel, 25 % ramps, at 100 pA,
    1 nA and 10 nA of mean light, within 30 % and none missed):
 
@@ -603,20 +609,29 @@ Intra-scene range
      near 67 nA.
 
 Noise at 10 pA
-   The noise between a reset and an event is estimated at 1.10 to 1.22 % rms contrast at 10 pA
+   The noise between a reset and an event is estimated at 1.09 to 1.21 % rms contrast at 10 pA
    (run A), above the project's own 1.0 % target, so a 5 % threshold is about 4 sigma clear
-   there rather than 5. At 1 nA the estimate is 1.006 % at tt and 0.92 to 1.00 % at the other
-   corners, and at 10 nA 0.51 to 0.55 %. Three
+   there rather than 5. At 1 nA the estimate is 0.90 to 0.98 %, and at 10 nA 0.51 to 0.54 %.
+   Three
    attempts to lower it are recorded in the design failure notes ("Noise at 10 pA").
 
 Latency at 10 nA
-   The stretch target of 3 us at 10 nA is not met: 4.62 to 5.18 us (run A).
+   The stretch target of 3 us at 10 nA is not met: 4.62 to 5.16 us (run A).
+
+Settling at 10 pA at the crossed corner sf
+   At sf (1.8 V, 27 C), outside the signed-off corners, the bias cell settles from a supply
+   ramp at 10 pA of mean light in 2.14 ms with two crossings of its 1 mV band, which fails the
+   2 ms limit (run J). After the preset every pixel's pd sits about 17 mV above its working
+   level and comes back over about 1.5 ms, which holds the array's copies on avg a few percent
+   low. The six other crossed corners settle within 1.61 ms, and no pixel fires after the hold
+   at any of them.
 
 Open items
    Every row of ``signoff/pending`` after run A, with its reason:
 
-   - ``shrelo:spec:noise_margin``: the noise estimate above, 1.12 % at tt and 1.22 % at slow at
-     10 pA and 1.006 % at tt at 1 nA, against the project's 1.0 %, after three attempts.
+   - ``shrelo:spec:noise_margin``: the noise estimate above, 1.11 % at tt and 1.21 % at slow at
+     10 pA, against the project's 1.0 %, after three attempts.
+   - ``settle-crossed-10p``: the settling at 10 pA at sf above.
    - ``light-ramp-rate``: the ramp-rate dependence above, after three attempts to mend the leak.
 
 Runs
@@ -632,7 +647,7 @@ Runs
      - Netlist
    * - A
      - ``.ci/run`` on a clean clone, with the shared limits beside it and an empty HOME
-     - 4c6216b
+     - b3e1786
      - extracted pixel; RTL for the logic bench; routed layout for the pnr bench
    * - B
      - ``make yield`` (the same table from its command on a845feb)
@@ -643,8 +658,8 @@ Runs
      - a845feb
      - extracted pixel, parameters of the model
    * - D
-     - ``make array-size``
-     - 832129e
+     - ``make array-size`` (the same counts as on 832129e)
+     - b3e1786
      - extracted pixel
    * - E
      - ``signoff sim signoff/ramp/ramp.toml ramp --corner fast,slow_hot,tt`` (``make ramp`` with
@@ -668,6 +683,21 @@ Runs
      - ``make threshold-fast``
      - a845feb
      - extracted pixel
+   * - J
+     - scratch copies of the settle bench's 10 pA and 1 nA power-up runs with 10 us and 1 ms
+       supply ramps, and of the power-up bench with a 1 ms ramp and the release 3 ms after it,
+       at the four corners and at ss 1.98 V 0 C and ff 1.62 V 0 C, in ngspice with signoff's
+       start-up file; ``signoff sim signoff/crossed/crossed.toml settle powerup`` at the seven
+       crossed corners (the two benches of ``make crossed``)
+     - b3e1786
+     - extracted pixel
+   * - K
+     - ``.ci/run`` on a clean clone, as run A
+     - 4c6216b
+     - as run A
 
-No cell netlist or layout script of the column changed between commits 832129e and 4c6216b, so
-every run above describes the same circuit.
+No cell netlist or layout script of the column changed between commits 832129e and 4c6216b.
+Runs B, C, E to I and K were made with the bias cell of 4c6216b, before its start-up was
+reworked in b3e1786, and with the same pixel, readout and decks as run A. The rework moved the
+bias cell's operating point at 10 pA at fast by 7 mV on vga (README), so their 10 pA figures at
+the hot corners may differ from run A's.

@@ -103,9 +103,9 @@ shortest bench that shows it.
        and fire events in constant light. No bench runs ``.noise``.
      - serious
      - A noise bench estimates the live and reset-sampled noise at vdiff from ``.noise`` and refers
-       it to contrast. At 10 nA it stays under 0.6 %, at 1 nA it reads 0.92 to 1.01 % (1.006 % at
-       tt), and at 10 pA 1.10 to 1.22 %, because the clamp input, Mp1's shot noise and the clamp
-       load dominate there. Three attempts are recorded
+       it to contrast. At 10 nA it stays under 0.6 %, at 1 nA it reads 0.90 to 0.98 %, and at
+       10 pA 1.09 to 1.21 % (whole clean-clone run on b3e1786), because the clamp input, Mp1's
+       shot noise and the clamp load dominate there. Three attempts are recorded
        in the design failure notes ("Noise at 10 pA"); one of them, a larger avg mirror in the bias
        cell, is kept. Still open, and listed.
      - The project's row ``noise_margin`` (noise bench, at most 1.0 %).
@@ -210,8 +210,11 @@ outside what the benches drove then.
        loop margins of at least 78.0, 106.1 and 88.4 degrees, scene 17.0 % and no missed
        threshold (ff, 1.62 V, 70 C), light 27.1 % (ss, low passives), settling 1.16 ms with at
        most one crossing (ss, 1.98 V), no crosstalk or power-up event, and no bad event with a
-       latency of 4.0 to 4.7 us at 10 nA. Nothing failed, so no row was added. The mismatch,
-       threshold, step and idle benches were not run there.
+       latency of 4.0 to 4.7 us at 10 nA. The settle and powerup benches ran again with their
+       10 pA runs, on the extracted pixel and the bias cell of commit b3e1786: settling within
+       1.61 ms with one crossing at six corners, 2.14 ms with two crossings at sf (listed in
+       ``signoff/pending``), and no power-up event. No row was added. The mismatch, threshold,
+       step and idle benches were not run there.
      - The runs above, recorded here; the locked corners stay as they are.
 
 Review of the drawn pixel
@@ -289,6 +292,12 @@ below are from the extracted pixel unless a cell says schematic.
        and fast, which gave the same ON and OFF thresholds at fast as above.
      - ``make ramp`` (``signoff/ramp/ramp.toml``, outside CI), the design failure note on the
        floating node's junctions, and the datasheet's known limits.
+   * - R20
+     - At 10 pA the bias cell took over 2 ms to settle after a supply ramp, and pixels fired after
+       the hold.
+     - serious
+     - Replica of npix/4 pixels, avg precharge, limited vbpr sink, supply-ramp hold.
+     - Rows ``settle``, ``settle_ringing`` and ``powerup`` at 10 pA.
 
 Review of the revised plan
 --------------------------

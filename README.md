@@ -20,9 +20,10 @@ runs inside ngspice through d_cosim and Verilator.
                     |                10-unit follower       reset switch + dummies    inverters            pix_rst 400 cycles,
                     | avg                ^ vga                     ^ rst <-------------------------------  start-up hold
                     v                    |                                                                 150000 cycles
-                  biascell (one for the 64-pixel array): replica photoreceptor, replica Mp2 on a 12 pF
-                  averaging capacitor, V_G reference at 4 I_b1 on 10 pF, bias masters, power-on
-                  preset and its re-arm, current-mode pull-down assist, vbpr start-up sink
+                  biascell (one for the 64-pixel array): replica photoreceptor of npix/4 pixels fed
+                  by the whole avg line, replica Mp2 on a 12 pF averaging capacitor, V_G reference at
+                  4 I_b1 on 10 pF, bias masters, power-on preset with its supply-ramp hold and re-arm,
+                  avg precharge, current-mode pull-down assist, vbpr start-up sink
 ```
 
 The column has four pixels and the readout; its avg, vga, vg and bias lines are ports that the
@@ -43,56 +44,60 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, bias currents,
 start-up sequence, electrical table over the corners, yield record, curves and known limits.
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 4c6216b on
-2026-12-21, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
+The figures below come from one whole run of `.ci/run` on a clean clone of commit b3e1786 on
+2026-12-22, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
 inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
 extracted probe variant in the loop and model benches, and the bias cell, the rest of the array
 and the readout's kit cells from their SPICE netlists, since only the pixel is drawn. signoff
 therefore words every row "met on the schematic"; each run folder's `cells.spice` begins with
 "pixel, extracted by the project" (Magic's extraction with its parallel units merged). The last
-column is the same row's worst figure in the previous whole run, on 1496e41, with the mirror unit
-of W/L 1/1, the fast threshold ramp and the comparator loads before centring. Each figure is the
-worst of its bench at that corner, and for the thresholds the value with the least margin to 3 %
-or 8 %. The model rows come from the timed model with parameters from block runs of the extracted
-pixel. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 70 C) and
-fast (ff, 1.98 V, 70 C). The rows from light_window down are the project's own.
+column is the same row's worst figure in the previous whole run, on 4c6216b, with the bias cell
+before its start-up was reworked for 10 pA. Each figure is the worst of its bench at that corner,
+and for the thresholds the value with the least margin to 3 % or 8 %. The model rows come from
+the timed model with parameters from block runs of the extracted pixel. The corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C).
+The rows from light_window down are the project's own.
 
-| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | 1496e41, worst |
+| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | 4c6216b, worst |
 |---|---|---|---|---|---|---|---|---|
 | function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| threshold_on | threshold.on_pct (%) | 3 to 8 | 5.43 | 5.97 | 4.95 | 4.87 | met | 7.76 (fast ramp) |
-| threshold_off | threshold.off_pct (%) | 3 to 8 | 5.44 | 5.71 | 4.98 | 5.11 | met | 6.57 (fast ramp) |
-| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.80 |  |  |  | met, stretch met | 0.77 |
-| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.36 |  |  |  | met, stretch met | 0.45 |
-| light | light.dev_pct (%) | at most 30 | 11.8 | 15.7 | 10.1 | 10.3 | met | 29.5 |
-| latency | step.latency_us (us) | at most 8 | 6.22 | 6.12 | 7.00 | 6.48 | met | 6.12 |
-| latency_stretch | step10n.latency_us (us) | at most 3 | 4.72 | 4.62 | 5.18 | 4.90 | stretch missed | 4.78 |
-| settle | settle.ms (ms) | at most 2 | 1.16 | 1.40 | 1.22 | 0.97 | met | 1.20 |
+| threshold_on | threshold.on_pct (%) | 3 to 8 | 5.43 | 5.98 | 4.96 | 4.88 | met | 4.87 |
+| threshold_off | threshold.off_pct (%) | 3 to 8 | 5.44 | 5.72 | 4.98 | 5.12 | met | 4.98 |
+| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.64 |  |  |  | met, stretch met | 0.80 |
+| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.37 |  |  |  | met, stretch met | 0.36 |
+| light | light.dev_pct (%) | at most 30 | 13.2 | 15.8 | 11.7 | 15.0 | met | 15.7 |
+| latency | step.latency_us (us) | at most 8 | 6.22 | 6.12 | 7.00 | 6.50 | met | 7.00 |
+| latency_stretch | step10n.latency_us (us) | at most 3 | 4.72 | 4.62 | 5.16 | 4.88 | stretch missed | 5.18 |
+| settle | settle.ms (ms) | at most 2 | 1.47 | 1.42 | 1.64 | 1.48 | met | 1.40, with no 10 pA run |
 | settle_ringing | settle.ringing (crossings) | at most 1 | 1 | 1 | 1 | 1 | met | 1 |
-| headroom | headroom.vsd_mv (mV) | at least 100 | 579 | 166 | 548 | 1105 | met | 159 |
-| supply | idle.pixel_na (nA) | at most 140 | 116.6 |  |  |  | met | 118.9 |
-| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 62.4 | 58.2 | 64.5 | 66.0 | met | 74.3 |
-| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 122.7 | 123.3 | 128.5 | 122.9 | met | 123.2 |
-| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 87.4 | 88.0 | 87.2 | 87.2 | met | 88.5 |
-| model_agreement | model.err_pct (%) | at most 15 | 6.70 | 6.56 | 5.19 | 7.99 | met | not built |
-| model_threshold | model.threshold_pct (%) | 3 to 8 | 6.43 | 6.92 | 4.55 | 4.37 | met | not built |
-| logic_bench, logic_reset | logic.failures, logic.unknowns (RTL, no corner) | at most 0 | 0, 0 |  |  |  | met | not built |
-| pnr_setup, pnr_hold, pnr_violations | pnr.setup_ns, pnr.hold_ns (worst of slow and fast), pnr.violations | at least 0, at least 0, at most 0 | 4.28, 0.100, 0 |  |  |  | met | not built |
-| light_window | light.window_pct (%) | 3 to 8 | 4.57 | 4.63 | 4.54 | 4.52 | met | not built |
+| headroom | headroom.vsd_mv (mV) | at least 100 | 577 | 165 | 540 | 1083 | met | 166 |
+| supply | idle.pixel_na (nA) | at most 140 | 120.7 |  |  |  | met | 116.6 |
+| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 62.9 | 58.7 | 65.1 | 66.5 | met | 58.2 |
+| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 122.6 | 123.2 | 128.3 | 122.8 | met | 122.7 |
+| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 88.0 | 88.6 | 87.8 | 87.5 | met | 87.2 |
+| model_agreement | model.err_pct (%) | at most 15 | 6.67 | 6.57 | 5.17 | 7.98 | met | 7.99 |
+| model_threshold | model.threshold_pct (%) | 3 to 8 | 6.35 | 6.85 | 4.56 | 4.37 | met | 6.92 |
+| logic_bench, logic_reset | logic.failures, logic.unknowns (RTL, no corner) | at most 0 | 0, 0 |  |  |  | met | 0, 0 |
+| pnr_setup, pnr_hold, pnr_violations | pnr.setup_ns, pnr.hold_ns (worst of slow and fast), pnr.violations | at least 0, at least 0, at most 0 | 4.28, 0.100, 0 |  |  |  | met | 4.28, 0.100, 0 |
+| light_window | light.window_pct (%) | 3 to 8 | 4.58 | 6.51 | 4.54 | 4.53 | met | 4.52 |
 | crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| scene_threshold | scene.dev_pct (%) | at most 30 | 12.4 | 14.2 | 10.1 | 14.2 | met | 20.2 |
+| scene_threshold | scene.dev_pct (%) | at most 30 | 12.7 | 14.5 | 10.2 | 13.2 | met | 14.2 |
 | scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.12 | 1.22 | 1.10 | 1.19 | missed at 10 pA and, at tt, at 1 nA (1.006 %), listed | 1.64 |
+| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0, with no 10 pA run |
+| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.11 | 1.21 | 1.09 | 1.13 | missed at 10 pA, listed | 1.22 |
 
-That whole `.ci/run` took 5108 s (85.1 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
-the noise row, which is on the pending list, was the only row that failed. Every figure of the
-analog rows is the same as in the previous whole run, on commit 0a04a05, because no netlist,
-layout or deck of the column changed between the two. The step and threshold benches were the
-longest, 47 to 52 minutes a corner with eight simulations on the machine, and step10n followed
-them with 21 to 22 minutes a corner; the pnr bench took 18 minutes beside them and the logic
-bench 2 minutes. The three planted faults of the column were caught: stack_regular_nfet by the
-headroom row (4.97 mV at slow), c1_six_units by the model_threshold row (10.5 to 12.6 % at the four
+That whole `.ci/run` took 1514 s (25.2 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
+the noise row, which is on the pending list, was the only row that failed. The settle and
+powerup rows now include a power-up at 10 pA of mean light, where the settle row has its worst
+figures. The bias cell is the only netlist that changed since the previous whole run. Its replica
+of npix/4 pixels adds 4.1 nA a pixel of supply, and at fast it tracks a mean pixel at 10 pA
+within 1.8 mV of V_ph, where the earlier replica sat 8.7 mV high and left the array's stack
+current about 20 % under I_b1 (scratch 10 pA power-up runs of both bias cells to 4 ms on the
+extracted pixel). The 10 pA thresholds at fast rise with it, and the light row there reads 15.0 % against
+10.3 %. sigma_on fell from 0.80 to 0.64 %; its cause was not isolated. The
+step and threshold benches were the longest, 12 to 14 minutes a corner with eight simulations on
+the machine. The three planted faults of the column were caught: stack_regular_nfet by the
+headroom row (4.90 mV at slow), c1_six_units by the model_threshold row (10.5 to 12.6 % at the four
 corners) and arbiter_highest by the logic_bench row (548 failures). The drawn pixel's own
 configuration, `signoff/pixel.toml`, passed in the same run: zero DRC errors in Magic and KLayout,
 an LVS match, the planted layout fault caught by LVS, and the pixel's own supply current of
@@ -119,7 +124,7 @@ light.
 |---|---|---|
 | dimmest pixel that works | a fiftieth of the mean at tt and slow (at most 20.4 % off), a twentieth at slow_hot (a thirtieth reads 40.3 % off at a 10 nA mean), and a tenth at fast (a twentieth reads 85 to 145 % off) | `make scene-range`, extracted pixel, commit 642fd54 |
 | brightest pixel that works | three times the mean at every corner; six times at 100 pA and 1 nA means (at most 15.4 % off); at a 10 nA mean four times reads 113 to 176 % off and five or six times miss events, because the clamp's booster tops out near 67 nA | `make scene-range`, extracted pixel, commit 642fd54 |
-| smallest array per bias cell | 20 pixels: the crosstalk bench passes with 20, 24 and 32 pixels at every corner; 16 pixels give 12, 3, 9 and 9 events and 12 pixels 6, 6, 9 and 9 (tt, slow, slow_hot, fast) | `make array-size`, extracted pixel, circuit of commit 832129e |
+| smallest array per bias cell | 20 pixels: the crosstalk bench passes with 20, 24 and 32 pixels at every corner; 16 pixels give 12, 3, 9 and 9 events and 12 pixels 6, 6, 9 and 9 (tt, slow, slow_hot, fast) | `make array-size`, extracted pixel, circuit of commit b3e1786 (the same counts as on 832129e) |
 | start-up hold | 150000 cycles of 50 MHz (3 ms) after rst_n, against the settle row's worst power-up settling (results above) | settle bench |
 
 The scene rows of the results above, at a tenth and three times the mean, and the scene-range
@@ -199,8 +204,9 @@ request that escaped the mask would not show in this test.
 | cycles with an event held | 34748 | 12758 |  |  |
 | global steps | 10 | 3 |  |  |
 
-The figures come from the logic bench of the whole `.ci/run` on commit 4c6216b (results above),
-which took 2 minutes on one core. The planted fault arbiter_highest
+The figures come from the logic bench of the whole `.ci/run` on commit 4c6216b, which took 2
+minutes on one core; the whole run on b3e1786 (results above) gave the same 327,464 checks with
+no failure and no unknown. The planted fault arbiter_highest
 (`tests/faults/arbiter_highest.patch`), an arbiter that grants the highest pending address, raised
 logic.failures to 548 in the same run's fault check.
 
@@ -248,7 +254,7 @@ runs the same script. The readout takes the column's parameters: 64 pixels, a 40
 reset and the 3 ms start-up hold. The figures below come from the routed layout of `make pnr` on
 commit 0aed9ac, which took 17.6 minutes on two cores with other simulations on the machine
 (failure note "The readout's flow takes 21 minutes"); the pnr bench of the whole `.ci/run` on
-4c6216b gave the same figures in 18 minutes.
+4c6216b gave the same figures in 18 minutes, and that of b3e1786 the same in 6 minutes.
 
 | figure | value |
 |---|---|

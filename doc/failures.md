@@ -752,3 +752,56 @@ databases at every step, so the same antenna is met every time. A floorplan that
 would save those 5 minutes. The register count is the readout's own, because every pixel has an
 8-bit reset count. With the column's 400-cycle reset (commit 0aed9ac) the counts
 have 9 bits, the readout holds 6,708 instances with 1,053 registers, and `make pnr` took 17.6 minutes.
+
+## Settling after a supply ramp at 10 pA
+
+The settle bench ramped the supply at 1 nA only, and the power-up bench ran at 100 pA to 10 nA,
+while the array's mean light reaches down to 10 pA. With a 10 pA power-up run added to both
+(commit a3215eb, `signoff sim` on the extracted pixel), the bias cell settled in 2.22 ms with two
+crossings at tt, 2.24 ms at slow_hot and 2.02 ms at fast, and at slow vga was outside its 1 mV
+band until 2.94 ms. In the power-up bench at 10 pA at slow every pixel fired OFF at 3.134 ms,
+0.11 ms after the start-up hold.
+
+At 10 pA a photodiode node comes back down only on its photocurrent, so anything that pushes pd
+up during start-up takes about a millisecond to undo. The waveforms showed four such paths:
+
+- The vbpr sink let the clamp loads carry several times their current until half por, so every
+  pd and the replica's pdr rose to carry it, and the pixels' vph and their copies on avg stayed
+  low for about a millisecond after the loads relaxed.
+- With vga preset at vdd the replica Mp2's drain junction was forward biased by 0.75 V into
+  vphr's well, and the replica clamp took those 0.8 uA by raising pdr.
+- The avg line's time constant was 0.72 ms at 10 pA: 64 diode units added 2.1 pF of gate to its
+  1.4 pF of wiring and Mp3 drains, against 160 pA of copies.
+- A slower supply ramp let por follow vdd, so the preset ended during a 1 ms ramp.
+
+What was tried, on the 10 pA power-up run at tt unless stated. The figures of steps 1 to 7 come
+from a scratch copy of that run in plain ngspice, without the start-up file that signoff writes
+(compatibility mode hsa), and the two can differ: at ss, 1.98 V, 0 C the same circuit read
+1.45 ms there and 2.39 ms under signoff, so every kept figure below is signoff's.
+
+1. A switch that took the replica Mp2 off vga while por was low. vphr came up at once, but the run
+   took 2.59 ms, now paced by the avg line. Taken out once the precharge below kept vphr high.
+2. The replica fed by the avg line with no mirror. The line sources current where a photodiode
+   sinks it, so nothing discharged it, and the column latched with vga at 0.22 V. Taken out.
+3. A replica of npix/4 pixels behind a 1:1 mirror of four units, so the line carries its own
+   current into a small diode: 0.29 ms. Kept.
+4. avg lifted by one clamp-load unit while por is low, so that it arrives from above. Kept.
+5. The vbpr sink released when a copy of the load carries under half its current, so the loads
+   never run above it: 1.79 ms at tt and 1.81 ms at slow. Kept.
+6. por on 0.5 pF and the assist at 160 nA: about 1.5 ms. Kept.
+7. vg held at vdd, or a threshold under it, while por is low. No gain, and with vg at vdd the
+   replica sat at the rail and vga followed it down before the pixels were up. Taken out, as was a
+   current-mode assist on vg, which oscillated.
+8. A hold that keeps por at zero while vdd rises faster than about 0.6 V/ms. With the diode alone
+   on its node the loop bench's operating point at 10 nA became a transient one that ended in the
+   preset; por now shorts the diode once high, and the operating point converges. Kept.
+9. The assist's mirror gain from 16 to 64, for ss at 1.98 V and 0 C, where vga falls farthest. Kept.
+
+With all of them (circuit of commit b3e1786, extracted pixel) the 10 pA run settles in 1.47,
+1.42, 1.64 and 1.48 ms at tt, slow, slow_hot and fast with one crossing, and the power-up bench
+gives no event at 10 pA to 10 nA. A 1 ms supply ramp settles within 1.42 to 1.54 ms of the ramp's
+end with no crossing, and the power-up bench with a 1 ms ramp gives no event at the four corners
+(scratch copies of both benches). At the crossed corners (`make crossed`) six settle within 1.35
+to 1.61 ms, and sf misses: 2.14 ms with two crossings. There every pixel's pd sits about 17 mV
+above its working level after the preset, and at 10 pA it comes down over about 1.5 ms, which
+holds the copies on avg a few percent low. That case is listed in `signoff/pending`.
