@@ -177,8 +177,8 @@ xmrc1 rearm vga nrc1 vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.3
 xmrc2 nrc1 vga nrc2 vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 xmrc3 nrc2 vga nrc3 vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 xmrc4 nrc3 vga vphr vphr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
-* two units of the clamp transistor: twice its current, well above the copy's I_b1/16 at rest and
-* its tenfold after a decade step up to 10 nA
+* two units of the clamp transistor: twice one replica clamp unit's current (9 to 19 nA a unit),
+* above the copy's I_b1/16 at rest and its tenfold after a decade step up to 10 nA
 xmrx rearm pdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one ib1 unit holds rearm low while both copies are off
 xmrs rearm ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
