@@ -211,9 +211,9 @@ Start-up and reset
   without a clock.
 - rst_n is released on the clock through a two-flop synchroniser. The readout then holds every
   pixel in reset for 150000 cycles (3 ms at 50 MHz), and presents nothing meanwhile.
-- The bias cell settles from a supply ramp from zero within 1.64 ms at the worst corner, over
-  mean light from 10 pA to 10 nA (run A, 10 pA at slow_hot), so the hold leaves more than 1.3 ms
-  of margin. Settling takes longest at 10 pA, because a photodiode node pushed up during start-up
+- The bias cell settles from a supply ramp from zero within 1.64 ms at the worst corner at
+  10 pA of mean light and 0.94 ms at 1 nA (run A), and within 0.95 ms at 100 pA and 10 nA
+  (run J), so the hold leaves more than 1.3 ms of margin. Settling takes longest at 10 pA, because a photodiode node pushed up during start-up
   comes back only on its photocurrent. Supply ramps of 10 us and 1 ms settle within 1.61 ms of
   the ramp's end at 10 pA and 0.93 ms at 1 nA (run J). While vdd rises faster than about
   0.6 V/ms the preset's timer waits, so it starts when the ramp ends. No pixel fires within 1 ms
@@ -684,8 +684,8 @@ Runs
      - a845feb
      - extracted pixel
    * - J
-     - scratch copies of the settle bench's 10 pA and 1 nA power-up runs with 10 us and 1 ms
-       supply ramps, and of the power-up bench with a 1 ms ramp and the release 3 ms after it,
+     - scratch copies of the settle bench's power-up run at 100 pA and 10 nA, and at 10 pA and
+       1 nA with 10 us and 1 ms supply ramps, and of the power-up bench with a 1 ms ramp and the release 3 ms after it,
        at the four corners and at ss 1.98 V 0 C and ff 1.62 V 0 C, in ngspice with signoff's
        start-up file; ``signoff sim signoff/crossed/crossed.toml settle powerup`` at the seven
        crossed corners (the two benches of ``make crossed``)
