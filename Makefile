@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 
 all: build
 
-build: cosim benches/rest_pixel.spice layout merged
+build: cosim benches/rest_pixel.spice layout merged build/rest/rest_drawn.spice
 
 # PIXEL LAYOUT
 # The Magic script draws the pixel and its probe variant (the two loops left open) and writes both
@@ -57,6 +57,11 @@ plot: layout
 # the rest of the array in the benches, a flat copy of the pixel
 benches/rest_pixel.spice: tools/rest_pixel.py $(wildcard cells/*.spice)
 	$(PYTHON) tools/rest_pixel.py
+
+# the same copy of the pixel's extraction, for the start-up benches (benches/array_drawn.spice)
+build/rest/rest_drawn.spice: build/merged/pixel.spice tools/rest_pixel.py
+	mkdir -p build/rest
+	$(PYTHON) tools/rest_pixel.py --extracted build/merged/pixel.spice --output $@
 
 # ONE BENCH AT ONE CORNER
 # step and threshold list every event after the figures

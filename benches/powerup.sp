@@ -1,5 +1,5 @@
 Shrelo power-up: supply ramp from zero, pixels released at the readout's start-up hold, constant light
-.include benches/array_rest.spice
+.include benches/array_drawn.spice
 .include cells/column_pixels.spice
 .param level=1
 

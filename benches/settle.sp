@@ -1,5 +1,5 @@
 Shrelo bias cell settling: power-up at 1 nA and 10 pA, vga from either rail, light steps 1 nA to 100 pA and back
-.include benches/array_rest.spice
+.include benches/array_drawn.spice
 .include cells/column_pixels.spice
 .param ramp=1 light=1 steps=0 vgastart=0 porstart=0
 

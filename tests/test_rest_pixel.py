@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from conftest import ROOT
 from tools import rest_pixel
 
@@ -33,3 +35,37 @@ def test_device_count_matches_the_blocks():
                 if line.startswith("c"))
     devices = [line for line in rest_pixel.generate().splitlines() if line[:1] in ("x", "c")]
     assert len(devices) == sum(cells[block] for block in blocks) + wires
+
+
+EXTRACTION = """\
+* pixel, extracted by Magic
+.subckt pixel pd avg vbuf vss
+X0 avg vbuf pd vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.5 as=0.1 ps=1.5 w=0.42 l=0.15
+X1 pd vbuf sky130_fd_pr__cap_mim_m3_1 l=3.01 w=3.01 mult=12 m=12
+C0 avg vbuf 1.98e-15
+C1 pd vss 2.5e-16
+.ends pixel
+"""
+
+
+def test_drawn_copy_multiplies_devices_and_keeps_couplings():
+    text = rest_pixel.from_extraction(EXTRACTION, "case")
+    lines = text.splitlines()
+    assert ".subckt rest_drawn pd avg vbuf vss params: count=1" in lines
+    assert "X0 avg vbuf pd vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.5 as=0.1 ps=1.5 w=0.42 l=0.15 m={count}" in lines
+    # mult stays at the drawn units, so the kit's mismatch terms still see one pixel's device
+    assert "X1 pd vbuf sky130_fd_pr__cap_mim_m3_1 l=3.01 w=3.01 mult=12 m={count*12}" in lines
+    # the coupling stays between its two nets, scaled
+    assert "C0 avg vbuf {1.98e-15*count}" in lines
+    assert "C1 pd vss {2.5e-16*count}" in lines
+
+
+@pytest.mark.parametrize("broken", [
+    EXTRACTION.replace(".subckt pixel", ".subckt other"),
+    EXTRACTION.replace(".ends pixel\n", ""),
+    EXTRACTION.replace("C1 pd vss 2.5e-16", "R1 pd vss 10"),
+    EXTRACTION + "C2 pd vss 1e-15\n",
+])
+def test_drawn_copy_refuses_what_it_cannot_multiply(broken):
+    with pytest.raises(rest_pixel.NetlistError):
+        rest_pixel.from_extraction(broken, "case")
