@@ -1,11 +1,11 @@
 Shrelo bias cell settling: power-up at 1 nA and 10 pA, vga from either rail, light steps 1 nA to 100 pA and back
 .include benches/array_drawn.spice
 .include cells/column_pixels.spice
-.param ramp=1 light=1 steps=0 vgastart=0 porstart=0
+.param ramp=1 tramp=20u light=1 steps=0 vgastart=0 porstart=0
 
 * SUPPLY
-* with ramp=1 the supply rises from zero in 20 us; otherwise it is steady
-vdd vdd 0 pwl(0 {vdd*(1-ramp)} 20u {vdd})
+* with ramp=1 the supply rises from zero in tramp; otherwise it is steady
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 xbias avg vga vga vg vbpr vbsf vbdiff vbon vboff ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 biascell
 + npix={npix}
 xa pd0 pd1 pd2 pd3 rb rb rb rb on0 on1 on2 on3 off0 off1 off2 off3 vg vga vbpr vbsf vbdiff vbon vboff avg
@@ -68,8 +68,9 @@ tran 1u 6.1m
 let vga = v(vga)
 wrdata settle_light.dat vga
 
-* power-up again at 10 pA, the bottom of the array's mean light
+* power-up again at 10 pA, the bottom of the array's mean light, from a 10 us and a 1 ms ramp
 alterparam ramp=1
+alterparam tramp=10u
 alterparam steps=0
 alterparam light=0.01
 alterparam vgastart=0
@@ -78,5 +79,11 @@ reset
 tran 1u 3m uic
 let vga = v(vga)
 wrdata settle_ramp_10p.dat vga
+
+alterparam tramp=1m
+reset
+tran 1u 4m uic
+let vga = v(vga)
+wrdata settle_slowramp_10p.dat vga
 .endc
 .end
