@@ -16,11 +16,11 @@ xpdrest pdrest lrest 0 photodiode m={npix-4}
 * plain capacitors: each line's capacitance in one drawn pixel, the sum of every capacitor on that
 * net in Magic's extraction (coupling to the neighbouring tracks lumped to ground), times the other
 * pixels
-cwavgr avg 0 {18.7e-15*(npix-4)}
-cwvgar vga 0 {19.9e-15*(npix-4)}
-cwvgr vg 0 {22.0e-15*(npix-4)}
-cwbprr vbpr 0 {26.3e-15*(npix-4)}
-cwbsfr vbsf 0 {16.8e-15*(npix-4)}
-cwbdiffr vbdiff 0 {18.3e-15*(npix-4)}
-cwbonr vbon 0 {16.4e-15*(npix-4)}
-cwboffr vboff 0 {17.7e-15*(npix-4)}
+cwavgr avg 0 {14.1e-15*(npix-4)}
+cwvgar vga 0 {20.2e-15*(npix-4)}
+cwvgr vg 0 {24.8e-15*(npix-4)}
+cwbprr vbpr 0 {26.7e-15*(npix-4)}
+cwbsfr vbsf 0 {17.0e-15*(npix-4)}
+cwbdiffr vbdiff 0 {18.4e-15*(npix-4)}
+cwbonr vbon 0 {16.6e-15*(npix-4)}
+cwboffr vboff 0 {16.2e-15*(npix-4)}

@@ -50,7 +50,7 @@ xmb1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58
 * The avg line carries a quarter copy from each of the npix pixels of the array, npix/4 times the
 * mean photocurrent, and a 1:1 mirror hands the whole of it to a replica of npix/4 pixels. The
 * line's time constant is its capacitance times n U_T over its current, and at 10 pA of mean light
-* only a small diode keeps it near 0.3 ms (tt), set by the 1.4 pF of wiring and Mp3 drains.
+* only a small diode keeps it near 0.25 ms (tt), set by the 1.1 pF of wiring and Mp3 drains.
 * W/L 2/8 units, long for matching at 10 pA. Four mirror units: the mirror's flicker noise reaches
 * every pixel through vga, and with one unit it was a quarter of the noise at vdiff at 10 pA.
 xmavg avg avg vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

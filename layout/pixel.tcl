@@ -292,8 +292,12 @@ proc draw_photoreceptor {} {
     rect m2 11.46 3.85 31.74 4.15 ;# boost
     rect m2 14.14 4.85 26.97 5.15 ;# bgate
     rect m2 1.42 11.97 33.0 12.27 ;# vg
-    rect m2 0.90 12.75 33.0 13.05 ;# avg
     rect m2 9.47 13.5 19.66 13.8  ;# vph to the standing load and the booster output
+
+    # AVG ON METAL3
+    # The avg route runs on metal3 straight into its track, clear of the vg and vph routes on metal2.
+    via23 0.92 12.76
+    rect m3 0.895 12.735 [expr {[track_x avg] + 0.3}] 13.065
 
     # SOURCE-DRIVEN MIRROR MP2
     # Mp2 shares Mp1's well on vph, above the clamp. Four gates of W 8 across y, rows
@@ -792,15 +796,18 @@ proc draw_diffamp {} {
 # x = 33, and the channel on the right joins it to a vertical metal3 track. The bias lines and
 # supplies run the whole height, so pixels abut into a column; rst, on and off belong to one
 # pixel and run from their stubs to the top edge, and vbuf between its two bands.
-# The switching lines sit at the far right behind vss, because rst beside avg coupled 5 fF
-# into the array's mean and upset every pixel at low light.
+# The switching lines sit at the far right, because rst beside avg coupled 5 fF into the
+# array's mean and upset every pixel at low light. avg takes the first track, with an empty slot
+# (gap) before vss and no moving net beside it. At 10 pA the array's mean settles on the line's
+# own capacitance at about 160 pA, so every femtofarad a pixel slows the bias cell's start-up, and
+# a neighbour that moves after power-up (vbuf rises half a volt) holds the mean off for longer.
 set band_height {photoreceptor 22.0 preamp 18.1 diffamp 18.65}
 set band_stubs {
-    photoreceptor {vdd 0.88 vss 1.85 vbpr 2.85 vg 11.97 avg 12.75 vga 14.99}
+    photoreceptor {vdd 0.88 vss 1.85 vbpr 2.85 vg 11.97 vga 14.99}
     preamp {vdd 10.96 vss 11.85 vbuf 13.08 vbsf 14.55}
     diffamp {rst 0.75 vss 1.5 off 2.25 on 3.1 vdd 4.12 vbon 4.85 vbdiff 5.72 vbuf 13.75 vboff 15.06}
 }
-set tracks {vg vga vbpr vbsf vbdiff vbon vboff avg vbuf vss rst vdd on off}
+set tracks {avg gap vss vg vga vbpr vbsf vbdiff vbon vboff vbuf vdd rst on off}
 set global_tracks {vg vga vbpr vbsf vbdiff vbon vboff avg vss vdd}
 set output_tracks {rst on off}
 set channel_x 33.6
