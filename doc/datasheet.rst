@@ -211,14 +211,15 @@ Start-up and reset
   without a clock.
 - rst_n is released on the clock through a two-flop synchroniser. The readout then holds every
   pixel in reset for 150000 cycles (3 ms at 50 MHz), and presents nothing meanwhile.
-- The bias cell settles from a supply ramp from zero within 1.64 ms at the worst corner at
-  10 pA of mean light and 0.94 ms at 1 nA (run A), and within 0.95 ms at 100 pA and 10 nA
-  (run J), so the hold leaves more than 1.3 ms of margin. Settling takes longest at 10 pA, because a photodiode node pushed up during start-up
-  comes back only on its photocurrent. Supply ramps of 10 us and 1 ms settle within 1.61 ms of
-  the ramp's end at 10 pA and 0.93 ms at 1 nA (run J). While vdd rises faster than about
-  0.6 V/ms the preset's timer waits, so it starts when the ramp ends. No pixel fires within 1 ms
-  after the hold ends, at 10 pA, 100 pA, 1 nA and 10 nA of constant light, at every corner
-  (run A, powerup row), nor after a 1 ms ramp (run J).
+- The bias cell settles from a supply ramp from zero within 1.78 ms at the worst corner at
+  10 pA of mean light, after a 10 us ramp and, counted from the ramp's end, after a 1 ms ramp, and
+  within 0.98 ms at 1 nA (run A). At 100 pA, 1 nA and 10 nA both ramps settle within 0.96 ms
+  (run L). The hold therefore leaves more than 1.2 ms of margin. Settling takes longest at 10 pA,
+  because after a ramp each pixel's V_ph climbs only as fast as the photocurrent discharges the
+  capacitance between pd and V_ph, near 1 V/ms. While vdd rises faster than about 0.6 V/ms the
+  preset's timer waits, so it starts when the ramp ends. No pixel fires within 1 ms after the hold
+  ends, at 10 pA, 100 pA, 1 nA and 10 nA of constant light, at every corner (run A, powerup row),
+  nor at 10 pA and 1 nA after a 1 ms ramp (run L).
 - After each granted event the pixel's pix_rst is high for 400 cycles (8 us), which lets the
   differencing amplifier settle. Each pixel has its own counter, so other pixels are granted
   meanwhile. A pixel is masked for two cycles after its reset falls, so a request that was still
@@ -229,10 +230,11 @@ Start-up and reset
 Electrical characteristics
 --------------------------
 
-Run A is the whole clean-clone ``.ci/run`` on commit b3e1786 (2026-12-22, empty HOME, shared
+Run A is the whole clean-clone ``.ci/run`` on commit b7fdb7b (2026-12-22, empty HOME, shared
 limits beside it). Every figure of run A is from the extracted pixel: four drawn and extracted
 pixels in the column, the bias cell, the rest of the array and the readout's kit cells from their
-SPICE netlists. Each corner's figure is the worst of its bench there, and a threshold is the value
+SPICE netlists. In the settle and power-up benches the rest of the array is a copy of the pixel's
+extraction, and elsewhere a copy of its schematic. Each corner's figure is the worst of its bench there, and a threshold is the value
 with the least margin to 3 % or 8 %. Min and max are over the four corners; typ is tt.
 
 .. list-table::
@@ -248,22 +250,22 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - Run
    * - ON threshold
      - ramp of log intensity at 0.04 % per us, 1 nA, first event after a release
-     - 4.88
-     - 5.43
-     - 5.98
+     - 4.89
+     - 5.45
+     - 5.99
      - %
      - A
    * - OFF threshold
      - as above
-     - 4.98
-     - 5.44
-     - 5.72
+     - 4.97
+     - 5.43
+     - 5.71
      - %
      - A
    * - Threshold sigma, ON
      - 30 fixed seeds, tt
      -
-     - 0.64
+     - 0.63
      -
      - %
      - A
@@ -276,16 +278,16 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - A
    * - Threshold change over light
      - 10 pA, 100 pA, 10 nA against 1 nA, bias cell adapted, 0.01 % per us
-     - 11.7
-     - 13.2
-     - 15.8
+     - 10.0
+     - 11.8
+     - 15.7
      - %
      - A
    * - Threshold over light nearest to 3 % or 8 %
      - every pixel at 10 pA, 100 pA, 1 nA and 10 nA, as above
-     - 4.53
+     - 4.55
      - 4.58
-     - 6.51
+     - 4.67
      - %
      - A
    * - Latency, 20 % step at 1 nA, through the readout
@@ -303,11 +305,11 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - us
      - A
    * - Bias settling
-     - supply ramp from zero at 10 pA and at 1 nA, vga from either rail, and light steps from 1 nA
-       to 100 pA and back
-     - 1.42
-     - 1.47
-     - 1.64
+     - supply ramp from zero at 1 nA, and at 10 pA in 10 us and in 1 ms (from its end), vga from
+       either rail, and light steps from 1 nA to 100 pA and back
+     - 1.38
+     - 1.78
+     - 1.78
      - ms
      - A
    * - Mp2 source-drain voltage over the stack
@@ -326,7 +328,7 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - A
    * - Phase margin, photoreceptor loop
      - pixel at the array mean, 10 pA, 1 nA and 10 nA
-     - 58.7
+     - 58.8
      - 62.9
      - 66.5
      - deg
@@ -340,36 +342,36 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
      - A
    * - Phase margin, bias loop
      - 100 pA and 1 nA
-     - 87.5
-     - 88.0
-     - 88.6
+     - 87.2
+     - 87.8
+     - 88.4
      - deg
      - A
    * - Threshold change of a pixel at 1/10 or 3 times the mean
      - 100 pA, 1 nA and 10 nA means, 25 % ramps
-     - 10.2
-     - 12.7
-     - 14.5
+     - 10.3
+     - 12.4
+     - 14.2
      - %
      - A
    * - Noise between a reset and an event, rms contrast
      - 10 pA, estimate from .noise at vdiff, 100 Hz to 10 MHz
-     - 1.09
-     - 1.11
-     - 1.21
+     - 1.10
+     - 1.12
+     - 1.22
      - %
      - A
    * - Difference of the model's thresholds from the transistors'
      - 1 nA ramp, timed model with parameters from block runs at the same corner
-     - 5.17
-     - 6.67
-     - 7.98
+     - 5.11
+     - 6.61
+     - 7.87
      - %
      - A
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient. It is above the project's own 1.0 % target at 10 pA (see Known limits). At
-1 nA it reads 0.90 to 0.98 % and at 10 nA 0.51 to 0.54 %.
+1 nA it reads 0.90 to 0.98 % and at 10 nA 0.50 to 0.54 %.
 
 Yield
 -----
@@ -501,7 +503,7 @@ its corner; a transistor point is from the extracted pixel.
 
 .. figure:: pixel_layout.png
 
-   The drawn pixel, 43.05 um by 58.75 um (``make plot``).
+   The drawn pixel, 43.70 um by 58.75 um (``make plot``).
 
 Known limits
 ------------
@@ -597,7 +599,7 @@ Threshold after a reversal of light
    ramp of 0.04 % per us with no reversal, which the specification defines.
 
 Intra-scene range
-   A pixel at a tenth or three times the array mean keeps its thresholds within 14.5 % of a mean
+   A pixel at a tenth or three times the array mean keeps its thresholds within 14.2 % of a mean
    pixel's at every corner (run A). Beyond that (run G, extracted pixel, 25 % ramps, at 100 pA,
    1 nA and 10 nA of mean light, within 30 % and none missed):
 
@@ -609,7 +611,7 @@ Intra-scene range
      near 67 nA.
 
 Noise at 10 pA
-   The noise between a reset and an event is estimated at 1.09 to 1.21 % rms contrast at 10 pA
+   The noise between a reset and an event is estimated at 1.10 to 1.22 % rms contrast at 10 pA
    (run A), above the project's own 1.0 % target, so a 5 % threshold is about 4 sigma clear
    there rather than 5. At 1 nA the estimate is 0.90 to 0.98 %, and at 10 nA 0.51 to 0.54 %.
    Three
@@ -618,20 +620,20 @@ Noise at 10 pA
 Latency at 10 nA
    The stretch target of 3 us at 10 nA is not met: 4.62 to 5.16 us (run A).
 
-Settling at 10 pA at the crossed corner sf
-   At sf (1.8 V, 27 C), outside the signed-off corners, the bias cell settles from a supply
-   ramp at 10 pA of mean light in 2.14 ms with two crossings of its 1 mV band, which fails the
-   2 ms limit (run J). After the preset every pixel's pd sits about 17 mV above its working
-   level and comes back over about 1.5 ms, which holds the array's copies on avg a few percent
-   low. The six other crossed corners settle within 1.61 ms, and no pixel fires after the hold
-   at any of them.
+Settling at 10 pA with the light coming on during a slow supply ramp
+   If the light also ramps in over a 1 ms supply ramp, rather than coming on with the supply, the
+   pixels' V_ph ends the ramp lower, and the bias cell settles at 10 pA in 2.00004 ms from the
+   ramp's end at the crossed corner ff_high_passives (1.98 V, 70 C, high passives), at the 2 ms
+   limit; ss_high_cold reads 1.99 ms, fast 1.93 ms and tt 1.80 ms (run L). With the light on
+   within 20 us of the start, as in run A, the crossed corners settle within 1.87 ms with at most one crossing,
+   and no pixel fires after the hold at any of them (run L).
 
 Open items
    Every row of ``signoff/pending`` after run A, with its reason:
 
-   - ``shrelo:spec:noise_margin``: the noise estimate above, 1.11 % at tt and 1.21 % at slow at
+   - ``shrelo:spec:noise_margin``: the noise estimate above, 1.12 % at tt and 1.22 % at slow at
      10 pA, against the project's 1.0 %, after three attempts.
-   - ``settle-crossed-10p``: the settling at 10 pA at sf above.
+   - ``settle-slowramp-light``: the settling with the light ramping in above.
    - ``light-ramp-rate``: the ramp-rate dependence above, after three attempts to mend the leak.
 
 Runs
@@ -647,7 +649,7 @@ Runs
      - Netlist
    * - A
      - ``.ci/run`` on a clean clone, with the shared limits beside it and an empty HOME
-     - b3e1786
+     - b7fdb7b
      - extracted pixel; RTL for the logic bench; routed layout for the pnr bench
    * - B
      - ``make yield`` (the same table from its command on a845feb)
@@ -683,21 +685,24 @@ Runs
      - ``make threshold-fast``
      - a845feb
      - extracted pixel
-   * - J
-     - scratch copies of the settle bench's power-up run at 100 pA and 10 nA, and at 10 pA and
-       1 nA with 10 us and 1 ms supply ramps, and of the power-up bench with a 1 ms ramp and the release 3 ms after it,
-       at the four corners and at ss 1.98 V 0 C and ff 1.62 V 0 C, in ngspice with signoff's
-       start-up file; ``signoff sim signoff/crossed/crossed.toml settle powerup`` at the seven
-       crossed corners (the two benches of ``make crossed``)
-     - b3e1786
-     - extracted pixel
    * - K
      - ``.ci/run`` on a clean clone, as run A
      - 4c6216b
      - as run A
+   * - L
+     - scratch copies, in ngspice with signoff's start-up file, of the settle bench's power-up run
+       at 100 pA, 1 nA and 10 nA with 10 us and 1 ms supply ramps at the four corners, and at 10 pA
+       with the light also ramping in over a 1 ms supply ramp at tt, fast, ss_high_cold and
+       ff_high_passives, and of the power-up bench with a 1 ms ramp and the release 3 ms after it
+       at 10 pA and 1 nA at the four corners; ``signoff sim
+       signoff/crossed/crossed.toml settle powerup`` at the seven crossed corners (the two benches
+       of ``make crossed``)
+     - b7fdb7b
+     - extracted pixel, drawn array
 
 No cell netlist or layout script of the column changed between commits 832129e and 4c6216b.
 Runs B, C, E to I and K were made with the bias cell of 4c6216b, before its start-up was
-reworked in b3e1786, and with the same pixel, readout and decks as run A. The rework moved the
-bias cell's operating point at 10 pA at fast by 7 mV on vga (README), so their 10 pA figures at
-the hot corners may differ from run A's.
+reworked in b3e1786, and with the pixel drawn before b7fdb7b moved its avg track, with the same
+readout as run A. The rework moved the bias cell's operating point at 10 pA at fast by 7 mV on
+vga, and the avg track's move took the light row at fast from 15.0 to 10.5 % (README), so their
+10 pA figures at the hot corners may differ from run A's.

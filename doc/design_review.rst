@@ -210,10 +210,10 @@ outside what the benches drove then.
        loop margins of at least 78.0, 106.1 and 88.4 degrees, scene 17.0 % and no missed
        threshold (ff, 1.62 V, 70 C), light 27.1 % (ss, low passives), settling 1.16 ms with at
        most one crossing (ss, 1.98 V), no crosstalk or power-up event, and no bad event with a
-       latency of 4.0 to 4.7 us at 10 nA. The settle and powerup benches ran again with their
-       10 pA runs, on the extracted pixel and the bias cell of commit b3e1786: settling within
-       1.61 ms with one crossing at six corners, 2.14 ms with two crossings at sf (listed in
-       ``signoff/pending``), and no power-up event. No row was added. The mismatch, threshold,
+       latency of 4.0 to 4.7 us at 10 nA. The settle and powerup benches ran again on the
+       extracted pixel and the drawn array of commit b7fdb7b, with their 10 pA runs after 10 us
+       and 1 ms supply ramps: settling within 1.87 ms with at most one crossing at every crossed
+       corner, and no power-up event. No row was added. The mismatch, threshold,
        step and idle benches were not run there.
      - The runs above, recorded here; the locked corners stay as they are.
 
@@ -293,11 +293,10 @@ below are from the extracted pixel unless a cell says schematic.
      - ``make ramp`` (``signoff/ramp/ramp.toml``, outside CI), the design failure note on the
        floating node's junctions, and the datasheet's known limits.
    * - R20
-     - At 10 pA the bias cell took over 2 ms to settle after a supply ramp, and pixels fired after
-       the hold.
+     - At 10 pA, after a supply ramp, the bias cell took over 2 ms and pixels fired.
      - serious
-     - Replica of npix/4 pixels, avg precharge, limited vbpr sink, supply-ramp hold.
-     - Rows ``settle``, ``settle_ringing`` and ``powerup`` at 10 pA.
+     - npix/4 replica, avg precharge, vbpr sink limit, ramp hold, avg track clear of moving nets.
+     - Rows ``settle``, ``powerup`` at 10 pA, drawn array.
 
 Review of the revised plan
 --------------------------

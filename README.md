@@ -35,7 +35,10 @@ against the schematic by signoff's LVS). A bench holds one column of four extrac
 (schematic), and the other 60 pixels as one flat copy of the schematic pixel with every device
 multiplied by 60, held in reset, with its own bench photodiode at the mean light
 (`benches/rest_pixel.spice`, written from `cells/` by `tools/rest_pixel.py`) and, on each bias line,
-60 times that line's capacitance in the extracted pixel. Cells are hand-written SPICE subcircuits
+60 times that line's capacitance in the extracted pixel. The settle and power-up benches take a
+copy of the pixel's extraction in its place, with every device and capacitor multiplied by 60 and
+every coupling kept between its nets (`benches/array_drawn.spice`, with the copy that `make build` writes to `build/rest/rest_drawn.spice`),
+because after a supply ramp the nets beside the avg line move while it settles. Cells are hand-written SPICE subcircuits
 in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is checked against),
 `column_pixels.spice` and `column.spice` are the tops that the benches include.
 
@@ -44,64 +47,65 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, bias currents,
 start-up sequence, electrical table over the corners, yield record, curves and known limits.
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit b3e1786 on
+The figures below come from one whole run of `.ci/run` on a clean clone of commit b7fdb7b on
 2026-12-22, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
 inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
 extracted probe variant in the loop and model benches, and the bias cell, the rest of the array
 and the readout's kit cells from their SPICE netlists, since only the pixel is drawn. signoff
 therefore words every row "met on the schematic"; each run folder's `cells.spice` begins with
 "pixel, extracted by the project" (Magic's extraction with its parallel units merged). The last
-column is the same row's worst figure in the previous whole run, on 4c6216b, with the bias cell
-before its start-up was reworked for 10 pA. Each figure is the worst of its bench at that corner,
+column is the same row's worst figure in the previous whole run, on b3e1786, with the avg track
+beside vbuf and the settle and power-up benches on the schematic copy of the array. Each figure is the worst of its bench at that corner,
 and for the thresholds the value with the least margin to 3 % or 8 %. The model rows come from
 the timed model with parameters from block runs of the extracted pixel. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C).
 The rows from light_window down are the project's own.
 
-| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | 4c6216b, worst |
+| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | b3e1786, worst |
 |---|---|---|---|---|---|---|---|---|
 | function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| threshold_on | threshold.on_pct (%) | 3 to 8 | 5.43 | 5.98 | 4.96 | 4.88 | met | 4.87 |
-| threshold_off | threshold.off_pct (%) | 3 to 8 | 5.44 | 5.72 | 4.98 | 5.12 | met | 4.98 |
-| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.64 |  |  |  | met, stretch met | 0.80 |
-| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.37 |  |  |  | met, stretch met | 0.36 |
-| light | light.dev_pct (%) | at most 30 | 13.2 | 15.8 | 11.7 | 15.0 | met | 15.7 |
+| threshold_on | threshold.on_pct (%) | 3 to 8 | 5.45 | 5.99 | 4.97 | 4.89 | met | 4.88 |
+| threshold_off | threshold.off_pct (%) | 3 to 8 | 5.43 | 5.71 | 4.97 | 5.11 | met | 4.98 |
+| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.63 |  |  |  | met, stretch met | 0.64 |
+| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.37 |  |  |  | met, stretch met | 0.37 |
+| light | light.dev_pct (%) | at most 30 | 11.8 | 15.7 | 10.0 | 10.5 | met | 15.8 |
 | latency | step.latency_us (us) | at most 8 | 6.22 | 6.12 | 7.00 | 6.50 | met | 7.00 |
-| latency_stretch | step10n.latency_us (us) | at most 3 | 4.72 | 4.62 | 5.16 | 4.88 | stretch missed | 5.18 |
-| settle | settle.ms (ms) | at most 2 | 1.47 | 1.42 | 1.64 | 1.48 | met | 1.40, with no 10 pA run |
+| latency_stretch | step10n.latency_us (us) | at most 3 | 4.72 | 4.62 | 5.16 | 4.88 | stretch missed | 5.16 |
+| settle | settle.ms (ms) | at most 2 | 1.78 | 1.38 | 1.51 | 1.78 | met | 1.64, schematic copy of the array, no 1 ms ramp |
 | settle_ringing | settle.ringing (crossings) | at most 1 | 1 | 1 | 1 | 1 | met | 1 |
-| headroom | headroom.vsd_mv (mV) | at least 100 | 577 | 165 | 540 | 1083 | met | 166 |
-| supply | idle.pixel_na (nA) | at most 140 | 120.7 |  |  |  | met | 116.6 |
-| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 62.9 | 58.7 | 65.1 | 66.5 | met | 58.2 |
-| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 122.6 | 123.2 | 128.3 | 122.8 | met | 122.7 |
-| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 88.0 | 88.6 | 87.8 | 87.5 | met | 87.2 |
-| model_agreement | model.err_pct (%) | at most 15 | 6.67 | 6.57 | 5.17 | 7.98 | met | 7.99 |
-| model_threshold | model.threshold_pct (%) | 3 to 8 | 6.35 | 6.85 | 4.56 | 4.37 | met | 6.92 |
+| headroom | headroom.vsd_mv (mV) | at least 100 | 577 | 165 | 540 | 1083 | met | 165 |
+| supply | idle.pixel_na (nA) | at most 140 | 120.7 |  |  |  | met | 120.7 |
+| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 62.9 | 58.8 | 65.1 | 66.5 | met | 58.7 |
+| pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 122.6 | 123.2 | 128.3 | 122.8 | met | 122.6 |
+| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 87.8 | 88.4 | 87.5 | 87.2 | met | 87.5 |
+| model_agreement | model.err_pct (%) | at most 15 | 6.61 | 6.46 | 5.11 | 7.87 | met | 7.98 |
+| model_threshold | model.threshold_pct (%) | 3 to 8 | 6.37 | 6.87 | 4.56 | 4.54 | met | 6.85 |
 | logic_bench, logic_reset | logic.failures, logic.unknowns (RTL, no corner) | at most 0 | 0, 0 |  |  |  | met | 0, 0 |
 | pnr_setup, pnr_hold, pnr_violations | pnr.setup_ns, pnr.hold_ns (worst of slow and fast), pnr.violations | at least 0, at least 0, at most 0 | 4.28, 0.100, 0 |  |  |  | met | 4.28, 0.100, 0 |
-| light_window | light.window_pct (%) | 3 to 8 | 4.58 | 6.51 | 4.54 | 4.53 | met | 4.52 |
+| light_window | light.window_pct (%) | 3 to 8 | 4.58 | 4.64 | 4.55 | 4.67 | met | 6.51 |
 | crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| scene_threshold | scene.dev_pct (%) | at most 30 | 12.7 | 14.5 | 10.2 | 13.2 | met | 14.2 |
+| scene_threshold | scene.dev_pct (%) | at most 30 | 12.4 | 14.2 | 10.3 | 13.7 | met | 14.5 |
 | scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0, with no 10 pA run |
-| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.11 | 1.21 | 1.09 | 1.13 | missed at 10 pA, listed | 1.22 |
+| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0, schematic copy of the array |
+| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.12 | 1.22 | 1.10 | 1.14 | missed at 10 pA, listed | 1.21 |
 
-That whole `.ci/run` took 1514 s (25.2 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
+That whole `.ci/run` took 1959 s (32.7 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
 the noise row, which is on the pending list, was the only row that failed. The settle and
-powerup rows now include a power-up at 10 pA of mean light, where the settle row has its worst
-figures. The bias cell is the only netlist that changed since the previous whole run. Its replica
-of npix/4 pixels adds 4.1 nA a pixel of supply, and at fast it tracks a mean pixel at 10 pA
-within 1.8 mV of V_ph, where the earlier replica sat 8.7 mV high and left the array's stack
-current about 20 % under I_b1 (scratch 10 pA power-up runs of both bias cells to 4 ms on the
-extracted pixel). The 10 pA thresholds at fast rise with it, and the light row there reads 15.0 % against
-10.3 %. sigma_on fell from 0.80 to 0.64 %; its cause was not isolated. The
-step and threshold benches were the longest, 12 to 14 minutes a corner with eight simulations on
-the machine. The three planted faults of the column were caught: stack_regular_nfet by the
-headroom row (4.90 mV at slow), c1_six_units by the model_threshold row (10.5 to 12.6 % at the four
-corners) and arbiter_highest by the logic_bench row (548 failures). The drawn pixel's own
-configuration, `signoff/pixel.toml`, passed in the same run: zero DRC errors in Magic and KLayout,
-an LVS match, the planted layout fault caught by LVS, and the pixel's own supply current of
-113.4 nA at tt.
+powerup benches now run on the drawn copy of the array, and the settle bench's 10 pA power-up
+runs from a 10 us and from a 1 ms supply ramp, the latter measured from the ramp's end; the settle
+row's worst figures at every corner come from these two runs. The pixel's layout is the only
+netlist that changed since the previous whole run: avg takes the first track of the channel with
+an empty slot before vss, and its route in the photoreceptor band is on metal3, which takes the
+avg line from 18.7 to 14.1 fF a pixel and makes the pixel 0.65 um wider. The light row at fast
+reads 10.5 % against 15.0 %, and light_window at slow 4.64 % against 6.51 %; the cause was not
+isolated, and the avg line's capacitance, in the drawn column and in the schematic copy's lumped
+loads, is the largest change on that path. The step and threshold benches were the longest, 15 to
+18 minutes a corner with eight simulations on the machine. The three planted faults of the column
+were caught: stack_regular_nfet by the headroom row (4.90 mV at slow), c1_six_units by the
+model_threshold row (10.6 to 12.6 % at the four corners) and arbiter_highest by the logic_bench
+row (548 failures). The drawn pixel's own configuration, `signoff/pixel.toml`, passed in the same
+run: zero DRC errors in Magic and KLayout, an LVS match, the planted layout fault caught by LVS,
+and the pixel's own supply current of 113.3 nA at tt.
 
 At 70 C the light and light_window rows hold only at the light bench's own ramp rate: a run at
 half that rate gave 35.7 % at slow_hot and no ON event at 10 pA at fast, from the leak across C2
@@ -139,7 +143,7 @@ and a step of -20 % one OFF and three ON events, at tt, fast and slow_hot (`doc/
 The pixel is drawn by one Magic script, `layout/pixel.tcl`, which paints every device from a few
 primitives (a fingered MOS, taps, vias, a MIM unit) and writes `build/layout/pixel.mag` and its
 GDS; `make layout` runs it and `make pixel` draws, checks and reruns every bench on the extraction.
-The pixel is 43.05 um wide and 58.75 um high, in three bands over the photodiode's corner:
+The pixel is 43.70 um wide and 58.75 um high, in three bands over the photodiode's corner:
 
 - Photoreceptor, bottom. The photodiode's 10 um x 10 um square (x and y from 0.7 to 10.7 um) is
   kept free of every layer, and pd is a port on a metal2 pad at its edge. Mp3 and Mp1 are a row of
@@ -160,14 +164,15 @@ The pixel is 43.05 um wide and 58.75 um high, in three bands over the photodiode
 
 Every port leaves its band on a metal2 stub and climbs to a vertical metal3 track in a channel on
 the right. The bias lines and supplies run the whole height, so they abut from pixel to pixel. The
-pixel's own rst, on and off run from their stubs to the top edge only, at the far right behind the
-vss track, away from avg, so four abutted pixels do not yet make a column: the private lines of
+pixel's own rst, on and off run from their stubs to the top edge only, at the far right, away
+from avg. avg takes the first track, with an empty slot before vss, and reaches it from Mp3 on
+metal3, so that no net that moves after power-up runs beside it. Four abutted pixels do not yet make a column: the private lines of
 the pixels below must be carried past each pixel at the column level (twelve tracks for four
 pixels), which is not drawn. vdiff runs above the PMOS row, clear of the comparator output tracks. A probe
 variant (`pixel_probe`) is the same drawing with the two loops opened, for the loop-gain bench; its
 amp node joins the two drains on a metal3 lane over the comparator output tracks, which the pixel
 does not have. Two MIM dummies do not give every unit the same neighbours; a full ring would need
-a 7 x 5 array. The extraction finds 329.3 fF of wiring capacitance in the pixel (`make pixel`).
+a 7 x 5 array. The extraction finds 329.4 fF of wiring capacitance in the pixel (`make pixel`).
 
 ![drawn pixel](doc/pixel_layout.png)
 
@@ -205,7 +210,7 @@ request that escaped the mask would not show in this test.
 | global steps | 10 | 3 |  |  |
 
 The figures come from the logic bench of the whole `.ci/run` on commit 4c6216b, which took 2
-minutes on one core; the whole run on b3e1786 (results above) gave the same 327,464 checks with
+minutes on one core; the whole runs on b3e1786 and b7fdb7b (results above) gave the same 327,464 checks with
 no failure and no unknown. The planted fault arbiter_highest
 (`tests/faults/arbiter_highest.patch`), an arbiter that grants the highest pending address, raised
 logic.failures to 548 in the same run's fault check.
@@ -254,7 +259,8 @@ runs the same script. The readout takes the column's parameters: 64 pixels, a 40
 reset and the 3 ms start-up hold. The figures below come from the routed layout of `make pnr` on
 commit 0aed9ac, which took 17.6 minutes on two cores with other simulations on the machine
 (failure note "The readout's flow takes 21 minutes"); the pnr bench of the whole `.ci/run` on
-4c6216b gave the same figures in 18 minutes, and that of b3e1786 the same in 6 minutes.
+4c6216b gave the same figures in 18 minutes, that of b3e1786 the same in 6 minutes, and that of
+b7fdb7b the same in 9 minutes.
 
 | figure | value |
 |---|---|
@@ -272,7 +278,7 @@ commit 0aed9ac, which took 17.6 minutes on two cores with other simulations on t
 | `layout/` | the Magic script that draws the pixel and its probe variant |
 | `rtl/` | `readout.sv` and its d_cosim wrapper `readout_cosim.v`, with the make rules that build the Verilator library |
 | `flow/` | the readout's OpenROAD flow configuration and SDC, the run script of `make pnr` and its per-corner timing session |
-| `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`) |
+| `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`, and `array_drawn.spice` on the extraction's copy) |
 | `tools/` | the event, threshold, latency, light, ramp-rate, settling, quiet-pixel and scene extractors, the rest-of-array generator, the parallel-unit merge of the extraction and the layout plot |
 | `model/` | the timed SystemVerilog pixel model, its Icarus testbench, and the model bench's driver and measurements (its decks are `benches/model_*.sp`) |
 | `tb/` | the readout's Icarus testbenches (directed, among pixel models, from unknown inputs) and the logic bench's runner |

@@ -804,4 +804,46 @@ end with no crossing, and the power-up bench with a 1 ms ramp gives no event at 
 (scratch copies of both benches). At the crossed corners (`make crossed`) six settle within 1.35
 to 1.61 ms, and sf misses: 2.14 ms with two crossings. There every pixel's pd sits about 17 mV
 above its working level after the preset, and at 10 pA it comes down over about 1.5 ms, which
-holds the copies on avg a few percent low. That case is listed in `signoff/pending`.
+holds the copies on avg a few percent low. That case stood in `signoff/pending` until the
+benches took the drawn array, below.
+
+## Settling at 10 pA on the drawn array
+
+The settle and power-up benches stood 60 of the array's 64 pixels in for a flat copy of the
+schematic, with each line's extracted capacitance lumped to ground. With a copy of the pixel's
+extraction in its place (every device and capacitor multiplied by 60, couplings kept between their
+nets, `benches/array_drawn.spice`), the 10 pA power-up missed 2 ms: 2.44, 2.00, 1.98 and 2.29 ms
+at tt, slow, slow_hot and fast after a 10 us supply ramp, and 2.42, 2.10, 2.20 and 2.42 ms after a
+1 ms ramp, measured from the ramp's end (settle bench, extracted pixel, commit 1cbe191). The
+schematic copy had read 1.42 to 1.64 ms.
+
+The avg line settles on its own capacitance at the array's copies, about 160 pA at 10 pA, so any
+charge coupled into it after the preset holds the replica and vga off their working point. Scratch
+runs of the 10 pA power-up at tt, each moving one of the 60 pixels' couplings on avg to ground,
+named the culprit: vbuf took the run from 2.20 to 1.57 ms, vph to 2.13, vboff and vg made no
+difference, and all of them together gave 1.52 ms. Every pixel's vbuf rises from zero to about
+0.5 V once Mp2 turns on, and the avg track ran beside the vbuf track for 19 um, 1.98 fF a pixel.
+
+After a ramp the pixels themselves come up slowly at 10 pA. V_ph can only climb as fast as the
+photocurrent discharges the capacitance between pd and V_ph (Mp1's drain in its well at V_ph,
+Mnc's overlap and 2.7 fF of wiring, about 8 fF by estimate), near 1 V/ms at fast, and during a 1 ms ramp vg
+rises with vdd and pumps pd up through Mp1's gate overlap, so V_ph is still some 1 V low when the
+ramp ends. The avg line's time constant then sets how soon vga follows, which made the line's
+capacitance the lever left in the layout. A scratch run with 30 % less wiring on avg took fast
+after a 1 ms ramp from 2.10 to 1.90 ms.
+
+What was tried, each on the settle bench at the four corners (10 us and 1 ms ramps):
+
+1. vbuf moved off avg, same width: 1.77, 1.33, 1.48 and 1.79 ms, and 1.88, 1.52, 1.67 and
+   1.95 ms, but 2.02 ms after the 1 ms ramp at the crossed corner ff_high_passives.
+2. avg on the first track with an empty slot before vss (14.6 fF a pixel, was 18.7): 1.92 ms at
+   worst, at ss_high_cold after the 1 ms ramp.
+3. The same with the photoreceptor band's avg route on metal3, clear of the vg and vph routes on
+   metal2 (14.1 fF): 1.78, 1.23, 1.30 and 1.63 ms, and 1.70, 1.38, 1.51 and 1.78 ms; the crossed
+   corners settle within 1.72 and 1.87 ms. Kept. A second empty slot took the line to 13.4 fF
+   only and was not kept.
+
+The pixel is 0.65 um wider (43.70 um). The power-up bench gives no event at the four corners and
+the crossed ones, nor in a scratch copy with a 1 ms ramp. With the light also ramping in over the
+1 ms supply ramp (a scratch copy), less photocurrent during the ramp leaves V_ph lower at its end,
+and ff_high_passives reads 2.00004 ms, at the limit; that case is listed in `signoff/pending`.
