@@ -1,16 +1,10 @@
 * REST OF THE ARRAY
-* The bias cell serves npix pixels. The deck simulates four of them one by one and its own bias cell;
-* the other npix - 4 are one pixel whose devices are all multiplied by npix - 4, held in reset, with a
-* bench photodiode of the same m on the light node lrest (one nA a volt), which the deck drives.
-.include benches/photodiode.spice
-.include benches/bias.spice
+* The other npix - 4 pixels are one flat copy of the schematic pixel whose devices are all
+* multiplied by npix - 4 (benches/rest_pixel.spice).
+.include benches/array_common.spice
 .include benches/rest_pixel.spice
-.include cells/pixel.spice
-.param npix=64
 
-xbb ib1 ibpr ibsf ibdiff ibon iboff ibg vdd 0 benchbias
 xrest pdrest onrest offrest 0 vg vga vbpr vbsf vbdiff vbon vboff avg vdd 0 rest_pixel count={npix-4}
-xpdrest pdrest lrest 0 photodiode m={npix-4}
 
 * ARRAY LINE LOADS
 * plain capacitors: each line's capacitance in one drawn pixel, the sum of every capacitor on that

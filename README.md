@@ -278,7 +278,7 @@ b7fdb7b the same in 9 minutes.
 | `layout/` | the Magic script that draws the pixel and its probe variant |
 | `rtl/` | `readout.sv` and its d_cosim wrapper `readout_cosim.v`, with the make rules that build the Verilator library |
 | `flow/` | the readout's OpenROAD flow configuration and SDC, the run script of `make pnr` and its per-corner timing session |
-| `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_rest.spice` and the generated `rest_pixel.spice`, and `array_drawn.spice` on the extraction's copy) |
+| `benches/` | ngspice decks, one a question, the bench photodiode and bias currents, the rest of the array (`array_common.spice`, with `array_rest.spice` and the generated `rest_pixel.spice` or `array_drawn.spice` on the extraction's copy) |
 | `tools/` | the event, threshold, latency, light, ramp-rate, settling, quiet-pixel and scene extractors, the rest-of-array generator, the parallel-unit merge of the extraction and the layout plot |
 | `model/` | the timed SystemVerilog pixel model, its Icarus testbench, and the model bench's driver and measurements (its decks are `benches/model_*.sp`) |
 | `tb/` | the readout's Icarus testbenches (directed, among pixel models, from unknown inputs) and the logic bench's runner |
