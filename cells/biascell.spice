@@ -14,8 +14,17 @@ xmgn vdd vdd ibg ibg sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=
 xmg1 vg vg ibg ibg sky130_fd_pr__pfet_01v8 w=8 l=1 m=256 ad=1.36 as=1.36 pd=8.34 ps=8.34
 * sixteen ib1 units: 4 I_b1
 xmgs vg ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 10 pF: holds the dip of a tenfold global step to about 25 mV (tt)
-xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 10 pF: holds the dip of a tenfold global step to about 25 mV (tt). To vdd, as V_G's working
+* point is: during a supply ramp V_G rises with vdd, so no Mp1 conducts while the booster's
+* coupling lifts V_ph, and the pd nodes carry no charge that only 10 pA could remove.
+xcvg vg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* While por is low a sink of 8 I_b1 brings V_G down from near vdd within the preset, so the pixels'
+* V_ph arrive from above before avg and vga are let go. It takes V_G at most about 50 mV under its
+* working point (fast), which V_ph climbs back within some 60 us at 10 pA. W/L 2/1 switch, off
+* once por is high.
+xmgp vg por ngp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 32 ib1 units: 80 nA, with the reference's 40 nA for the 10 pF and the pixels' Mp1 and Mp3 gates
+xmgq ngp ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS MASTERS
 * Each bench current enters a diode-connected master; a short poly strap joins the master to its line.
@@ -86,7 +95,10 @@ xmsc vgadrive ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd
 * with that alone a global light step carried vga past its new working point and back. With this
 * capacitor vga moves about a quarter of a V_ph step at once and the loop does the rest from one
 * side. tau = C n U_T 2 / I_b1 is about 0.14 ms at tt and 0.17 ms at slow_hot, independent of light.
-xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77
+* To vdd, like V_G's capacitor: a supply step then moves V_ph and vga together and Mp2's current
+* stays put. In a scratch run at tt a 20 mV supply step moved vbuf by 9 mV at most, and by 30 mV
+* with this capacitor to vss.
+xcga vga vdd sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
 * PULL-DOWN ASSIST
 * The sink alone slews vga down at only I_b1/2. A copy of four Mp2 units (I_b1 at the working
