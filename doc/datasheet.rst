@@ -211,15 +211,20 @@ Start-up and reset
   without a clock.
 - rst_n is released on the clock through a two-flop synchroniser. The readout then holds every
   pixel in reset for 150000 cycles (3 ms at 50 MHz), and presents nothing meanwhile.
-- The bias cell settles from a supply ramp from zero within 1.78 ms at the worst corner at
-  10 pA of mean light, after a 10 us ramp and, counted from the ramp's end, after a 1 ms ramp, and
-  within 0.98 ms at 1 nA (run A). At 100 pA, 1 nA and 10 nA both ramps settle within 0.96 ms
-  (run L). The hold therefore leaves more than 1.2 ms of margin. Settling takes longest at 10 pA,
-  because after a ramp each pixel's V_ph climbs only as fast as the photocurrent discharges the
-  capacitance between pd and V_ph, near 1 V/ms. While vdd rises faster than about 0.6 V/ms the
-  preset's timer waits, so it starts when the ramp ends. No pixel fires within 1 ms after the hold
+- The bias cell settles from a supply ramp from zero at 10 pA of mean light, after a 10 us ramp
+  and, counted from the ramp's end, after a 1 ms ramp, within 1.74 ms at the four corners and
+  within 1.91 ms at 1.98 V and 20, 35 and 50 C, where this settling peaks (ss, 50 C, 1 ms ramp),
+  and within 0.96 ms at 1 nA (run A). At the seven crossed corners it settles within 1.77 ms, and
+  with the light ramping in over a 1 ms supply ramp within 1.91 ms (run M). The hold therefore
+  leaves more than 1 ms of margin. Settling takes longest at 10 pA after a slow ramp: V_G then
+  follows vdd at its working distance below it, and each pixel's V_ph follows only as fast as the
+  photocurrent discharges the capacitance between pd and V_ph, near 1 V/ms. After a fast ramp
+  V_G, whose capacitor is on vdd, comes up with the supply, so no Mp1 charges its pd node, and a
+  sink brings V_G to its working point while por is low, so V_ph arrives from above. While vdd
+  rises faster than about 0.6 V/ms the preset's timer waits, so it starts when the ramp ends. No pixel fires within 1 ms after the hold
   ends, at 10 pA, 100 pA, 1 nA and 10 nA of constant light, at every corner (run A, powerup row),
-  nor at 10 pA and 1 nA after a 1 ms ramp (run L).
+  nor at 10 pA and 1 nA after a 1 ms ramp (run L, on the bias cell before V_G's capacitor moved
+  to vdd; not rerun).
 - After each granted event the pixel's pix_rst is high for 400 cycles (8 us), which lets the
   differencing amplifier settle. Each pixel has its own counter, so other pixels are granted
   meanwhile. A pixel is masked for two cycles after its reset falls, so a request that was still
@@ -230,7 +235,7 @@ Start-up and reset
 Electrical characteristics
 --------------------------
 
-Run A is the whole clean-clone ``.ci/run`` on commit b7fdb7b (2026-12-22, empty HOME, shared
+Run A is the whole clean-clone ``.ci/run`` on commit 7a1b5bf (2026-12-22, empty HOME, shared
 limits beside it). Every figure of run A is from the extracted pixel: four drawn and extracted
 pixels in the column, the bias cell, the rest of the array and the readout's kit cells from their
 SPICE netlists. In the settle and power-up benches the rest of the array is a copy of the pixel's
@@ -265,14 +270,14 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
    * - Threshold sigma, ON
      - 30 fixed seeds, tt
      -
-     - 0.63
+     - 0.74
      -
      - %
      - A
    * - Threshold sigma, OFF
      - 30 fixed seeds, tt
      -
-     - 0.37
+     - 0.41
      -
      - %
      - A
@@ -307,9 +312,17 @@ with the least margin to 3 % or 8 %. Min and max are over the four corners; typ 
    * - Bias settling
      - supply ramp from zero at 1 nA, and at 10 pA in 10 us and in 1 ms (from its end), vga from
        either rail, and light steps from 1 nA to 100 pA and back
-     - 1.38
-     - 1.78
-     - 1.78
+     - 1.31
+     - 1.62
+     - 1.74
+     - ms
+     - A
+   * - Bias settling at 1.98 V
+     - the two 10 pA power-ups above at 1.98 V and 20, 35 and 50 C, with each corner's process
+       and passives
+     - 1.84
+     - 1.89
+     - 1.91
      - ms
      - A
    * - Mp2 source-drain voltage over the stack
@@ -620,20 +633,11 @@ Noise at 10 pA
 Latency at 10 nA
    The stretch target of 3 us at 10 nA is not met: 4.62 to 5.16 us (run A).
 
-Settling at 10 pA with the light coming on during a slow supply ramp
-   If the light also ramps in over a 1 ms supply ramp, rather than coming on with the supply, the
-   pixels' V_ph ends the ramp lower, and the bias cell settles at 10 pA in 2.00004 ms from the
-   ramp's end at the crossed corner ff_high_passives (1.98 V, 70 C, high passives), at the 2 ms
-   limit; ss_high_cold reads 1.99 ms, fast 1.93 ms and tt 1.80 ms (run L). With the light on
-   within 20 us of the start, as in run A, the crossed corners settle within 1.87 ms with at most one crossing,
-   and no pixel fires after the hold at any of them (run L).
-
 Open items
    Every row of ``signoff/pending`` after run A, with its reason:
 
    - ``shrelo:spec:noise_margin``: the noise estimate above, 1.12 % at tt and 1.22 % at slow at
      10 pA, against the project's 1.0 %, after three attempts.
-   - ``settle-slowramp-light``: the settling with the light ramping in above.
    - ``light-ramp-rate``: the ramp-rate dependence above, after three attempts to mend the leak.
 
 Runs
@@ -698,6 +702,12 @@ Runs
        signoff/crossed/crossed.toml settle powerup`` at the seven crossed corners (the two benches
        of ``make crossed``)
      - b7fdb7b
+     - extracted pixel, drawn array
+   * - M
+     - ``signoff sim signoff/crossed/crossed.toml settle powerup`` at the seven crossed corners,
+       and scratch copies under signoff of the settle bench's 1 ms power-up at 10 pA with the
+       light ramping in over the ramp, at tt, fast, ss_high_cold and ff_high_passives
+     - b9f260b
      - extracted pixel, drawn array
 
 No cell netlist or layout script of the column changed between commits 832129e and 4c6216b.

@@ -211,9 +211,10 @@ outside what the benches drove then.
        threshold (ff, 1.62 V, 70 C), light 27.1 % (ss, low passives), settling 1.16 ms with at
        most one crossing (ss, 1.98 V), no crosstalk or power-up event, and no bad event with a
        latency of 4.0 to 4.7 us at 10 nA. The settle and powerup benches ran again on the
-       extracted pixel and the drawn array of commit b7fdb7b, with their 10 pA runs after 10 us
-       and 1 ms supply ramps: settling within 1.87 ms with at most one crossing at every crossed
-       corner, and no power-up event. No row was added. The mismatch, threshold,
+       extracted pixel and the drawn array of commit b9f260b, with their 10 pA runs after 10 us
+       and 1 ms supply ramps: settling within 1.77 ms with at most one crossing at every crossed
+       corner, and no power-up event. No row was added here; the 10 pA settling at 1.98 V between
+       the ends of the temperature range has the project's row ``settle_warm``. The mismatch, threshold,
        step and idle benches were not run there.
      - The runs above, recorded here; the locked corners stay as they are.
 
@@ -293,10 +294,10 @@ below are from the extracted pixel unless a cell says schematic.
      - ``make ramp`` (``signoff/ramp/ramp.toml``, outside CI), the design failure note on the
        floating node's junctions, and the datasheet's known limits.
    * - R20
-     - At 10 pA, after a supply ramp, the bias cell took over 2 ms and pixels fired.
+     - At 10 pA after a supply ramp the bias settled late; pixels fired.
      - serious
-     - npix/4 replica, avg precharge, vbpr sink limit, ramp hold, avg track clear of moving nets.
-     - Rows ``settle``, ``powerup`` at 10 pA, drawn array.
+     - npix/4 replica, avg precharge, limited vbpr sink, ramp hold, moved avg track, vdd-referred V_G and vga, V_G preset sink.
+     - Rows ``settle``, ``settle_warm``, ``powerup``; drawn array.
 
 Review of the revised plan
 --------------------------

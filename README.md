@@ -47,65 +47,62 @@ in `cells/`, one block a file; `pixel.spice` (the schematic that the layout is c
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, bias currents,
 start-up sequence, electrical table over the corners, yield record, curves and known limits.
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit b7fdb7b on
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 7a1b5bf on
 2026-12-22, with shared/ beside it and an empty HOME (the sign-off run of `signoff/shrelo.toml`
 inside it). Every bench ran on the extracted pixel: four extracted pixels in the column, the
 extracted probe variant in the loop and model benches, and the bias cell, the rest of the array
 and the readout's kit cells from their SPICE netlists, since only the pixel is drawn. signoff
 therefore words every row "met on the schematic"; each run folder's `cells.spice` begins with
 "pixel, extracted by the project" (Magic's extraction with its parallel units merged). The last
-column is the same row's worst figure in the previous whole run, on b3e1786, with the avg track
-beside vbuf and the settle and power-up benches on the schematic copy of the array. Each figure is the worst of its bench at that corner,
+column is the same row's worst figure in the previous whole run, on b7fdb7b, before V_G's and
+vga's capacitors went to vdd with a sink on V_G during the preset, and with the settle bench's 1 us steps. Each figure is the worst of its bench at that corner,
 and for the thresholds the value with the least margin to 3 % or 8 %. The model rows come from
 the timed model with parameters from block runs of the extracted pixel. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 70 C) and fast (ff, 1.98 V, 70 C).
 The rows from light_window down are the project's own.
 
-| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | b3e1786, worst |
+| row | figure | limit | tt | slow | slow_hot | fast | status (extracted) | b7fdb7b, worst |
 |---|---|---|---|---|---|---|---|---|
 | function_typ, function | step.bad_events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| threshold_on | threshold.on_pct (%) | 3 to 8 | 5.45 | 5.99 | 4.97 | 4.89 | met | 4.88 |
-| threshold_off | threshold.off_pct (%) | 3 to 8 | 5.43 | 5.71 | 4.97 | 5.11 | met | 4.98 |
-| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.63 |  |  |  | met, stretch met | 0.64 |
-| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.37 |  |  |  | met, stretch met | 0.37 |
-| light | light.dev_pct (%) | at most 30 | 11.8 | 15.7 | 10.0 | 10.5 | met | 15.8 |
+| threshold_on | threshold.on_pct (%) | 3 to 8 | 5.45 | 5.99 | 4.97 | 4.89 | met | 4.89 |
+| threshold_off | threshold.off_pct (%) | 3 to 8 | 5.43 | 5.71 | 4.97 | 5.11 | met | 4.97 |
+| sigma_on (stretch 1.0) | mismatch.on_pct, sigma of 30 seeds (%) | at most 1.5 | 0.74 |  |  |  | met, stretch met | 0.63 |
+| sigma_off (stretch 1.0) | mismatch.off_pct, sigma of 30 seeds (%) | at most 1.5 | 0.41 |  |  |  | met, stretch met | 0.37 |
+| light | light.dev_pct (%) | at most 30 | 11.8 | 15.7 | 10.0 | 10.5 | met | 15.7 |
 | latency | step.latency_us (us) | at most 8 | 6.22 | 6.12 | 7.00 | 6.50 | met | 7.00 |
 | latency_stretch | step10n.latency_us (us) | at most 3 | 4.72 | 4.62 | 5.16 | 4.88 | stretch missed | 5.16 |
-| settle | settle.ms (ms) | at most 2 | 1.78 | 1.38 | 1.51 | 1.78 | met | 1.64, schematic copy of the array, no 1 ms ramp |
+| settle | settle.ms (ms) | at most 2 | 1.62 | 1.31 | 1.49 | 1.74 | met | 1.78, 1 us steps |
 | settle_ringing | settle.ringing (crossings) | at most 1 | 1 | 1 | 1 | 1 | met | 1 |
+| settle_warm | settle_warm.ms (ms), at 1.98 V and 20, 35, 50 C | at most 2 | 1.89 | 1.91 | 1.91 | 1.84 | met | not run |
 | headroom | headroom.vsd_mv (mV) | at least 100 | 577 | 165 | 540 | 1083 | met | 165 |
 | supply | idle.pixel_na (nA) | at most 140 | 120.7 |  |  |  | met | 120.7 |
-| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 62.9 | 58.8 | 65.1 | 66.5 | met | 58.7 |
+| pm_photoreceptor | loops.pr_pm_deg (deg) | at least 45 | 62.9 | 58.8 | 65.1 | 66.5 | met | 58.8 |
 | pm_diffamp | loops.diff_pm_deg (deg) | at least 45 | 122.6 | 123.2 | 128.3 | 122.8 | met | 122.6 |
-| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 87.8 | 88.4 | 87.5 | 87.2 | met | 87.5 |
-| model_agreement | model.err_pct (%) | at most 15 | 6.61 | 6.46 | 5.11 | 7.87 | met | 7.98 |
-| model_threshold | model.threshold_pct (%) | 3 to 8 | 6.37 | 6.87 | 4.56 | 4.54 | met | 6.85 |
+| pm_bias | loops.bias_pm_deg (deg) | at least 60 | 87.8 | 88.4 | 87.5 | 87.2 | met | 87.2 |
+| model_agreement | model.err_pct (%) | at most 15 | 6.61 | 6.46 | 5.11 | 7.87 | met | 7.87 |
+| model_threshold | model.threshold_pct (%) | 3 to 8 | 6.37 | 6.87 | 4.56 | 4.54 | met | 6.87 |
 | logic_bench, logic_reset | logic.failures, logic.unknowns (RTL, no corner) | at most 0 | 0, 0 |  |  |  | met | 0, 0 |
 | pnr_setup, pnr_hold, pnr_violations | pnr.setup_ns, pnr.hold_ns (worst of slow and fast), pnr.violations | at least 0, at least 0, at most 0 | 4.28, 0.100, 0 |  |  |  | met | 4.28, 0.100, 0 |
-| light_window | light.window_pct (%) | 3 to 8 | 4.58 | 4.64 | 4.55 | 4.67 | met | 6.51 |
+| light_window | light.window_pct (%) | 3 to 8 | 4.58 | 4.64 | 4.55 | 4.67 | met | 4.55 |
 | crosstalk | crosstalk.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| scene_threshold | scene.dev_pct (%) | at most 30 | 12.4 | 14.2 | 10.3 | 13.7 | met | 14.5 |
+| scene_threshold | scene.dev_pct (%) | at most 30 | 12.4 | 14.2 | 10.3 | 13.7 | met | 14.2 |
 | scene_missed | scene.missed (thresholds) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
-| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0, schematic copy of the array |
-| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.12 | 1.22 | 1.10 | 1.14 | missed at 10 pA, listed | 1.21 |
+| powerup | powerup.events (events) | at most 0 | 0 | 0 | 0 | 0 | met | 0 |
+| noise_margin | noise.sigma_pct (%), estimate from .noise | at most 1.0 | 1.12 | 1.22 | 1.10 | 1.14 | missed at 10 pA, listed | 1.22 |
 
-That whole `.ci/run` took 1959 s (32.7 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
-the noise row, which is on the pending list, was the only row that failed. The settle and
-powerup benches now run on the drawn copy of the array, and the settle bench's 10 pA power-up
-runs from a 10 us and from a 1 ms supply ramp, the latter measured from the ramp's end; the settle
-row's worst figures at every corner come from these two runs. The pixel's layout is the only
-netlist that changed since the previous whole run: avg takes the first track of the channel with
-an empty slot before vss, and its route in the photoreceptor band is on metal3, which takes the
-avg line from 18.7 to 14.1 fF a pixel and makes the pixel 0.65 um wider. The light row at fast
-reads 10.5 % against 15.0 %, and light_window at slow 4.64 % against 6.51 %; the cause was not
-isolated, and the avg line's capacitance, in the drawn column and in the schematic copy's lumped
-loads, is the largest change on that path. The step and threshold benches were the longest, 15 to
-18 minutes a corner with eight simulations on the machine. The three planted faults of the column
-were caught: stack_regular_nfet by the headroom row (4.90 mV at slow), c1_six_units by the
-model_threshold row (10.6 to 12.6 % at the four corners) and arbiter_highest by the logic_bench
-row (548 failures). The drawn pixel's own configuration, `signoff/pixel.toml`, passed in the same
-run: zero DRC errors in Magic and KLayout, an LVS match, the planted layout fault caught by LVS,
-and the pixel's own supply current of 113.3 nA at tt.
+That whole `.ci/run` took 1747 s (29.1 minutes) on 8 cores, exited 0 and ended SIGNOFF OPEN:
+the noise row, which is on the pending list, was the only row that failed. The bias cell is the
+only netlist that changed since the previous whole run: V_G's and vga's capacitors go to vdd, and
+a sink of 8 I_b1 brings V_G to its working point while por is low, so that after a supply ramp
+the pixels' V_ph arrive from above within the preset. The settle benches now take steps of at
+most 0.25 us. settle_warm is the project's own row for the 10 pA power-ups at 1.98 V between the
+ends of the temperature range, where this settling peaks; its worst figure, 1.91 ms, is after
+the 1 ms ramp at ss and 50 C. Every figure outside the settle rows equals the previous run's,
+except the mismatch run's sigmas (0.74 and 0.41 % against 0.63 and 0.37 %). The mismatch bench
+includes the bias cell, and whether its two new devices changed the fixed-seed draw was not checked. The
+three planted faults of the column were caught (faults: 3 of 3). The drawn pixel's own
+configuration, `signoff/pixel.toml`, passed in the same run: zero DRC errors in Magic and KLayout,
+an LVS match and the planted layout fault caught by LVS.
 
 At 70 C the light and light_window rows hold only at the light bench's own ramp rate: a run at
 half that rate gave 35.7 % at slow_hot and no ON event at 10 pA at fast, from the leak across C2
@@ -210,7 +207,7 @@ request that escaped the mask would not show in this test.
 | global steps | 10 | 3 |  |  |
 
 The figures come from the logic bench of the whole `.ci/run` on commit 4c6216b, which took 2
-minutes on one core; the whole runs on b3e1786 and b7fdb7b (results above) gave the same 327,464 checks with
+minutes on one core; the whole runs on b3e1786 and b7fdb7b gave the same 327,464 checks with
 no failure and no unknown. The planted fault arbiter_highest
 (`tests/faults/arbiter_highest.patch`), an arbiter that grants the highest pending address, raised
 logic.failures to 548 in the same run's fault check.

@@ -846,4 +846,50 @@ What was tried, each on the settle bench at the four corners (10 us and 1 ms ram
 The pixel is 0.65 um wider (43.70 um). The power-up bench gives no event at the four corners and
 the crossed ones, nor in a scratch copy with a 1 ms ramp. With the light also ramping in over the
 1 ms supply ramp (a scratch copy), less photocurrent during the ramp leaves V_ph lower at its end,
-and ff_high_passives reads 2.00004 ms, at the limit; that case is listed in `signoff/pending`.
+and ff_high_passives reads 2.00004 ms, at the limit; that case stood in `signoff/pending` until the mend of the next note.
+
+## Settling at 10 pA at the top of the supply, between the ends of the temperature range
+
+The locked corners put 1.98 V only at 0 C (ss_high_cold) and 70 C (fast, ff_high_passives). At
+1.98 V and 30 C with slow transistors and high passives the 10 pA power-up after a 10 us ramp took
+2.12 ms (settle bench with 0.25 us steps, extracted pixel, drawn array, commit 1c6e01f), and the
+project's row `settle_warm` read 2.11 ms at 35 C (ss), 2.05 ms at 35 C (tt) and 2.08 ms at
+50 C (ss, 1 ms ramp). The bench's 1 us steps had read up to 0.12 ms off, so both settle benches
+now take steps of at most 0.25 us.
+
+Waveforms of a scratch run at ss, 1.98 V, 30 C showed where the time went. During the 10 us ramp
+the booster's gate capacitor to vdd lifts its boost node to about 0.6 V, its output turns on and
+pulls V_ph to 1.19 V while vg, coming up through its diodes, is still at 0.52 V. Every Mp1 then
+pours charge onto its pd node (pd at 0.56 V), and the clamp pulls V_ph down to near zero. Once the
+loads come on V_ph jumps to 0.56 V and then climbs at 0.85 V/ms on the photocurrent, arriving
+about 1.3 ms after the ramp. Meanwhile the climb's displacement current through the Mp3 drains in
+V_ph's well holds avg about 15 mV high and vga 45 mV high, and vga settles only on avg's own time
+constant after V_ph has arrived. At 0 C V_ph starts its climb higher and at 70 C it climbs faster,
+so the time peaks in between.
+
+What was tried, each on the 10 pA power-ups at tt, slow and fast and at ss, 1.98 V, 30 C (scratch
+copies of the settle bench's runs under signoff):
+
+1. A pull-up on vg while por is low, so that no Mp1 conducts during the ramp. V_ph came down from
+   above at 0.8 ms, but that descent, after por had let avg go, pulled avg 15 mV low, and the
+   runs took 1.91 to 2.16 ms (2.45 ms after a 1 ms ramp). Taken out.
+2. The same pull-up gated by the vbpr start-up's sense node, to let vg go once the loads are up.
+   It came on too late to stop the charge, and vg then took over 1 ms to come down with the array's
+   gates in accumulation: 2.07 to 2.44 ms. Taken out.
+3. vg's 10 pF capacitor to vdd in place of vss, so that vg rises with the supply. 0.97 to 1.72 ms,
+   but at tt and slow vga passed 1.5 mV under its final value and back, two crossings, because vg's
+   descent on the reference's 40 nA ended after por's release. A por capacitor 1.5 and 2 times
+   larger delayed the release by 0.06 and 0.10 ms and left the crossing (at slow with the first,
+   V_ph came within 5 mV at 0.57 ms and por passed 1 V at 0.34 ms). Not kept alone.
+4. 3 with a sink of 8 I_b1 on vg through a switch that por turns off, so that vg reaches its
+   working point within the preset. One crossing everywhere. Kept, with vga's 12 pF capacitor to
+   vdd as well: in a scratch run at tt a 20 mV supply step in 1 us moved vbuf by 24 mV with both
+   capacitors to vss, 30 mV with vg's alone to vdd, and 9 mV with both to vdd.
+
+With 4 (commit b9f260b) `settle_warm` settles within 1.91 ms, at ss, 1.98 V, 50 C after the 1 ms
+ramp, and within 1.33 ms after the 10 us ramp; ss at 60 and 70 C read 1.90 and 1.83 ms after
+the 1 ms ramp (scratch). The crossed corners settle within 1.77 ms with at most one crossing and
+give no power-up event (`signoff sim signoff/crossed/crossed.toml settle powerup`). With the light
+ramping in over the 1 ms supply ramp (scratch) ff_high_passives reads 1.91 ms (was 2.00004),
+fast 1.88, ss_high_cold 1.72 and tt 1.72 ms. The 1 ms ramp is now the slowest case: during a slow
+ramp vg follows vdd at its working distance below it, and V_ph falls behind at about 1 V/ms.
